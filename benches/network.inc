@@ -1,0 +1,32 @@
+* Bench network outside the macro
+
+* Coupled pair and output capacitor
+* Negative k couples the windings inversely, so the common-mode inductance is L(1 - k) = 8.5 nH.
+* 0.785 ohm per winding gives Q = 20 at 100 MHz.
+.subckt coupled_pair SW1 SW2 VOUT GND
+l1 SW1 n1 25n
+l2 SW2 n2 25n
+k12 l1 l2 -0.66
+r1 n1 VOUT 0.785
+r2 n2 VOUT 0.785
+cout VOUT nc 20n
+resr nc GND 5m
+.ends coupled_pair
+
+* Input supply with its decoupling
+* 1 nH of package lead and 0.1 ohm of source, decoupled by 10 nF with 20 mohm ESR at the pins.
+.subckt vin_supply VIN GND value=3.3
+vsrc src GND {value}
+rsrc src n1 0.1
+lsrc n1 VIN 1n
+cdec VIN nd 10n
+resr nd GND 20m
+.ends vin_supply
+
+* Controller rail
+.subckt vddc_supply VDDC GND value=1.2
+vsrc src GND {value}
+rsrc src VDDC 1
+cdec VDDC nd 1n
+resr nd GND 0.1
+.ends vddc_supply
