@@ -70,14 +70,14 @@ xrun_off y RUN VDDC VDDC sg13_lv_pmos w=1u l=0.13u ng=1
 xiso out COMP GND rppd w=2u l=0.5u b=0
 
 * Low clamp reference
-* About 5 uA into 50k of rppd, chosen over rhigh for its low temperature coefficient.
+* About 6.5 uA into 36k of rppd, chosen over rhigh for its low temperature coefficient.
 xclamp_ref vg vg vr GND sg13_lv_nmos w=1u l=0.5u ng=1
-xclamp_res vr GND GND rppd w=0.5u l=100u b=0
+xclamp_res vr GND GND rppd w=0.5u l=71u b=0
 xclamp_cap vg GND cap_cmim w=10u l=10u
 
 * Low clamp follower
-* Forty times the reference, as the sink carries forty times its current, so COMP stops at vr.
-xclamp VDDC vg COMP GND sg13_lv_nmos w=40u l=0.5u ng=40
+* 28 fingers carry the sink current at the reference's density, so COMP stops near vr.
+xclamp VDDC vg COMP GND sg13_lv_nmos w=28u l=0.5u ng=28
 
 * Divider from VOUT
 * Equal 10k units, so the 2:1 ratio depends only on matching.

@@ -1,0 +1,113 @@
+# Converter figures over the last 20 cycles
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval converter {
+    variable period 10e-9
+    variable cycles 20
+}
+
+# work out every figure from one table
+proc converter::figures {table} {
+    variable period
+    variable cycles
+    set times [measure::column $table time]
+    set stop [lindex $times end]
+    set start [expr {$stop - $cycles * $period}]
+
+    # read the conditions the deck wrote beside the waveforms
+    set code [measure::at $times [measure::column $table v(p_code)] $stop]
+    set vin [measure::at $times [measure::column $table v(p_vin)] $stop]
+    set vdd [measure::at $times [measure::column $table v(p_vdd)] $stop]
+    set vref [measure::at $times [measure::column $table v(p_vref)] $stop]
+    set target [expr {0.02 * $code}]
+    if {$target <= 0} {
+        error "code $code gives no target"
+    }
+
+    # output level and ripple
+    set vout [measure::column $table v(vout)]
+    set mean_out [measure::mean $times $vout $start $stop]
+    lassign [measure::extremes $times $vout $start $stop] low high
+
+    # power in from the three supplies, power out into the load
+    # Each source current is taken as flowing into its positive terminal, as ngspice reports it.
+    set p_vin [expr {-$vin * [measure::mean $times [measure::column $table i(v.xvin.vsrc)] $start $stop]}]
+    set i_vdd [expr {-[measure::mean $times [measure::column $table i(v.xvdd.vsrc)] $start $stop]}]
+    set p_vref [expr {-$vref * [measure::mean $times [measure::column $table i(vref)] $start $stop]}]
+    set p_in [expr {$p_vin + $vdd * $i_vdd + $p_vref}]
+    set p_out [measure::mean_product $times $vout [measure::column $table i(vload)] $start $stop]
+    if {$p_in <= 0} {
+        error "no input power"
+    }
+
+    # phase currents and their balance
+    set i1 [measure::mean $times [measure::column $table l.xpair.l1#branch] $start $stop]
+    set i2 [measure::mean $times [measure::column $table l.xpair.l2#branch] $start $stop]
+    set share [expr {0.5 * ($i1 + $i2)}]
+    if {$share <= 0} {
+        error "the phases carry no load"
+    }
+
+    # duty of each phase and the shift between the switch nodes
+    set duty1 [converter::duty $times [measure::column $table v(sw1)] $vin $start $stop]
+    set duty2 [converter::duty $times [measure::column $table v(sw2)] $vin $start $stop]
+    set shift [converter::shift $times [measure::column $table v(sw1)] [measure::column $table v(sw2)] $vin $start $stop]
+
+    return [dict create \
+        efficiency_pct [expr {100.0 * $p_out / $p_in}] \
+        vout_v $mean_out \
+        vout_error_pct [expr {100.0 * ($mean_out - $target) / $target}] \
+        ripple_mv [expr {1000.0 * ($high - $low)}] \
+        phase_imbalance_pct [expr {100.0 * abs($i1 - $i2) / $share}] \
+        phase1_ma [expr {1000.0 * $i1}] \
+        phase2_ma [expr {1000.0 * $i2}] \
+        controller_ua [expr {1e6 * $i_vdd}] \
+        input_mw [expr {1000.0 * $p_in}] \
+        duty1 $duty1 \
+        duty2 $duty2 \
+        phase_shift_deg $shift]
+}
+
+# share of the window that a switch node spends above half the input
+proc converter::duty {times values vin start stop} {
+    set high {}
+    foreach v $values {
+        lappend high [expr {$v > 0.5 * $vin ? 1.0 : 0.0}]
+    }
+    return [measure::mean $times $high $start $stop]
+}
+
+# mean delay from each rising edge of phase 1 to the next of phase 2, in degrees
+proc converter::shift {times first second vin start stop} {
+    variable period
+    set level [expr {0.5 * $vin}]
+    set edges1 [measure::crossings $times $first $level rise $start $stop]
+    set edges2 [measure::crossings $times $second $level rise $start $stop]
+    if {[llength $edges1] < 2 || [llength $edges2] < 2} {
+        error "the switch nodes do not switch in the window"
+    }
+    set total 0.0
+    set count 0
+    foreach edge $edges1 {
+        foreach other $edges2 {
+            if {$other > $edge} {
+                set total [expr {$total + $other - $edge}]
+                incr count
+                break
+            }
+        }
+    }
+    if {$count == 0} {
+        error "no phase 2 edge follows a phase 1 edge"
+    }
+    return [expr {360.0 * $total / $count / $period}]
+}
+
+# report the figures of a run folder
+if {[info exists argv0] && [file tail $argv0] eq "converter.tcl"} {
+    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+    set figures [converter::figures [measure::table [file join $folder converter.txt]]]
+    dict for {name value} $figures {
+        measure::report $name $value
+    }
+}
