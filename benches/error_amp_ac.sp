@@ -5,9 +5,9 @@ vdd vdd_src 0 {vdd}
 rdd vdd_src vddc 1
 vsense vddc vddc_dut 0
 
-* Bias stand-in
-ibias vddc ib 10u
-rbias vddc ib 10meg
+* Bias cell, with the ramp generator's copy into a diode like its input
+xbias vddc 0 en ib ib_cmp1 ib_cmp2 ib_ramp bias
+xlramp ib_ramp ib_ramp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 * Enables
 ven en_src 0 {vdd}
@@ -21,15 +21,20 @@ rref ref_src ref 30k
 
 * Output servo
 * VOUT follows a heavily filtered COMP, so the operating point balances the op-amp while VOUT stays an AC ground.
+* The filter's time constant is 1e9 s, so the servo has no path at the loop's frequencies.
 rfilt comp comp_dc 1g
 cfilt comp_dc 0 1
 bservo vout_dc 0 v = 1.2 + v(comp_dc) - 0.5
 vvout vout_src vout_dc dc 0 ac 0
 rvout vout_src vout 1
 
-* Comparator inputs and wire
-xcmp1 0 comp 0 0 sg13_lv_nmos w=2u l=2u ng=1
-xcmp2 0 comp 0 0 sg13_lv_nmos w=2u l=2u ng=1
+* Both PWM comparators load COMP, their ramps held mid-range
+vramp ramp_src 0 0.45
+rramp ramp_src ramp 100
+xcmp1 vddc 0 en ib_cmp1 ramp comp 0 pwm1 pwm_comparator
+xcmp2 vddc 0 en ib_cmp2 ramp comp 0 pwm2 pwm_comparator
+cpwm1 pwm1 0 50f
+cpwm2 pwm2 0 50f
 cwire comp 0 50f
 
 xdut vddc_dut 0 en run ib vout ref comp error_amp

@@ -18,7 +18,9 @@ proc measure::table {path} {
     if {$width < 2 || [lindex $names 0] ne "time"} {
         error "$path has no header beginning with time"
     }
-    set columns [lrepeat $width {}]
+    for {set i 0} {$i < $width} {incr i} {
+        set column($i) {}
+    }
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
@@ -26,17 +28,20 @@ proc measure::table {path} {
         if {[llength $fields] != $width} {
             error "$path line $number has [llength $fields] fields, not $width"
         }
-        for {set i 0} {$i < $width} {incr i} {
-            set value [lindex $fields $i]
+        set i 0
+        foreach value $fields {
             if {![string is double -strict $value]} {
                 error "$path line $number: '$value' is not a number"
             }
-            lset columns $i [concat [lindex $columns $i] [list $value]]
+            lappend column($i) $value
+            incr i
         }
     }
     set table [dict create]
-    foreach name $names column $columns {
-        dict set table $name $column
+    set i 0
+    foreach name $names {
+        dict set table $name $column($i)
+        incr i
     }
     return $table
 }
