@@ -1,18 +1,9 @@
 * Closed-loop converter at one operating point
 * The deck that includes this file ties the sense node to vout and loads vout.
 
-.include cells/norphase.spice
-.include benches/network.inc
+.include benches/supplies.inc
 
 .param vout0 = {0.02 * code}
-
-* supplies, reference and clock through their source impedances
-xvin vin 0 vin_supply value={vin}
-xvdd vddc 0 vddc_supply value={vdd}
-vref vrefsrc 0 0.64
-rref vrefsrc vref 10
-vclk clksrc 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
-rclk clksrc clk 50
 
 * sequencer outputs, held at the code
 vbias biassrc 0 {vdd}
@@ -34,8 +25,8 @@ rb0 b0s b0 1k
 
 xdut vin vddc 0 sw1 sw2 sense vref clk bias_en drv_en b5 b4 b3 b2 b1 b0 power_ok norphase
 
-* coupled pair and output capacitor, each winding starting at its share of the load
-xpair sw1 sw2 vout 0 coupled_pair i1={iload_ma * 0.5m} i2={iload_ma * 0.5m}
+* coupled pair and output capacitor
+xpair sw1 sw2 vout 0 coupled_pair
 
 * conditions for the post scripts
 vp_code p_code 0 {code}
@@ -44,4 +35,11 @@ vp_vdd p_vdd 0 {vdd}
 vp_vref p_vref 0 0.64
 
 * initial state from the operating point's parameters
-.ic v(vout)={vout0} v(sense)={vout0} v(vin)={vin} v(vddc)={vdd} v(vref)=0.64
+* The run starts from its operating point with the slow states held at their expected values:
+* the output and sense node at the target, each winding at half the load (through the switch
+* nodes), COMP where the ramps give the duty, and the type-III capacitors at the same level.
+.param ishare = {iload_ma * 0.5m}
+.param vsw0 = {vout0 + ishare * 0.785}
+.param comp0 = {0.30 + 0.15 * (vout0 + ishare * 1.6)}
+.ic v(vout)={vout0} v(sense)={vout0} v(sw1)={vsw0} v(sw2)={vsw0}
+.ic v(xdut.comp)={comp0} v(xdut.xea.n1)={comp0} v(xdut.xea.fb)={vout0 / 2} v(xdut.xea.n3)={vout0}

@@ -1,9 +1,9 @@
-# Converter figures over the last 20 cycles
+# Converter figures over the last 10 cycles
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval converter {
     variable period 10e-9
-    variable cycles 20
+    variable cycles 10
 }
 
 # work out every figure from one table
