@@ -22,9 +22,10 @@ proc write_table {path names rows} {
 # duty1 of its cycle and phase 2 the same, delayed by delay2.
 proc converter_case {path args} {
     array set option {duty1 0.4 duty2 0.4 delay2 5e-9 i1 0.080 i2 0.070 ripple 0.010
-                      vout 1.2 code 60 vin 3.3 vdd 1.2 ivin 0.10 ivdd 700e-6 iload 0.150}
+                      vout 1.2 code 60 vin 3.3 vdd 1.2 ivin 0.10 ivdd 700e-6 iload 0.150
+                      above1 0 below1 0 below2 0}
     array set option $args
-    set names {time v(vout) v(sw1) v(sw2) i(v.xvin.vsrc) i(v.xvdd.vsrc) i(vref) i(vload)
+    set names {time v(vout) v(sw1) v(sw2) v(vin) i(v.xvin.vsrc) i(v.xvdd.vsrc) i(vref) i(vload)
                l.xpair.l1#branch l.xpair.l2#branch v(p_code) v(p_vin) v(p_vdd) v(p_vref)}
     set rows {}
     set step 1e-10
@@ -34,8 +35,16 @@ proc converter_case {path args} {
         set phase2 [expr {(($n - round($option(delay2) / $step)) % 100) / 100.0}]
         set sw1 [expr {$phase1 < $option(duty1) ? $option(vin) : 0.0}]
         set sw2 [expr {$phase2 < $option(duty2) ? $option(vin) : 0.0}]
+        # diode excursions of a given number of 0.1 ns steps after each edge
+        set step1 [expr {$n % 100}]
+        set step2 [expr {($n - round($option(delay2) / $step)) % 100}]
+        if {$step1 < $option(above1)} {set sw1 [expr {$option(vin) + 0.7}]}
+        set fall1 [expr {round($option(duty1) * 100)}]
+        if {$step1 >= $fall1 && $step1 < $fall1 + $option(below1)} {set sw1 -0.7}
+        set fall2 [expr {round($option(duty2) * 100)}]
+        if {$step2 >= $fall2 && $step2 < $fall2 + $option(below2)} {set sw2 -0.7}
         set vout [expr {$option(vout) + 0.5 * $option(ripple) * sin(2 * 3.141592653589793 * 200e6 * $t)}]
-        lappend rows [list $t $vout $sw1 $sw2 [expr {-$option(ivin)}] [expr {-$option(ivdd)}] -5e-6 \
+        lappend rows [list $t $vout $sw1 $sw2 $option(vin) [expr {-$option(ivin)}] [expr {-$option(ivdd)}] -5e-6 \
             $option(iload) $option(i1) $option(i2) $option(code) $option(vin) $option(vdd) 0.64]
     }
     return [write_table $path $names $rows]
@@ -133,5 +142,15 @@ test converter-duty-each {each phase has its own duty} -body {
 test converter-no-switching {switch nodes that never switch fail} -body {
     figures_of duty1 0.0 duty2 0.0
 } -returnCodes error -match glob -result {*do not switch*}
+
+test converter-diode {diode excursions of 0.3 ns and 0.5 ns per edge read back per edge} -body {
+    set f [figures_of above1 3 below1 4 below2 6]
+    list [near [dict get $f diode_high_ps] 150 15] [near [dict get $f diode_low_ps] 500 15]
+} -result {1 1}
+
+test converter-diode-none {clean edges show no diode time} -body {
+    set f [figures_of]
+    list [dict get $f diode_high_ps] [dict get $f diode_low_ps]
+} -result {0.0 0.0}
 
 cleanupTests

@@ -53,6 +53,17 @@ proc converter::figures {table} {
     set duty2 [converter::duty $times [measure::column $table v(sw2)] $vin $start $stop]
     set shift [converter::shift $times [measure::column $table v(sw1)] [measure::column $table v(sw2)] $vin $start $stop]
 
+    # body-diode time per edge, with the switch node beyond a rail by 0.3 V
+    set rail [measure::column $table v(vin)]
+    set diode_high 0.0
+    set diode_low 0.0
+    foreach node {v(sw1) v(sw2)} {
+        lassign [converter::beyond $times [measure::column $table $node] $rail $start $stop] above below
+        set diode_high [expr {$diode_high + $above}]
+        set diode_low [expr {$diode_low + $below}]
+    }
+    set edges [expr {2.0 * $cycles}]
+
     return [dict create \
         efficiency_pct [expr {100.0 * $p_out / $p_in}] \
         vout_v $mean_out \
@@ -65,7 +76,9 @@ proc converter::figures {table} {
         input_mw [expr {1000.0 * $p_in}] \
         duty1 $duty1 \
         duty2 $duty2 \
-        phase_shift_deg $shift]
+        phase_shift_deg $shift \
+        diode_high_ps [expr {1e12 * $diode_high / $edges}] \
+        diode_low_ps [expr {1e12 * $diode_low / $edges}]]
 }
 
 # share of the window that a switch node spends above half the input
@@ -75,6 +88,19 @@ proc converter::duty {times values vin start stop} {
         lappend high [expr {$v > 0.5 * $vin ? 1.0 : 0.0}]
     }
     return [measure::mean $times $high $start $stop]
+}
+
+# time a switch node spends above its input rail and below ground, by more than 0.3 V
+proc converter::beyond {times values rail start stop} {
+    set above {}
+    set below {}
+    foreach v $values r $rail {
+        lappend above [expr {$v > $r + 0.3 ? 1.0 : 0.0}]
+        lappend below [expr {$v < -0.3 ? 1.0 : 0.0}]
+    }
+    set span [expr {$stop - $start}]
+    return [list [expr {$span * [measure::mean $times $above $start $stop]}] \
+                 [expr {$span * [measure::mean $times $below $start $stop]}]]
 }
 
 # mean delay from each rising edge of phase 1 to the next of phase 2, in degrees

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand arithmetic, with no circuit
+simulation, and again once the first cut ran. Each finding below has a failing case, a fix in the
+plan or the circuit, and the bench or run that covers it. Where that bench is not written yet, the
+row says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A switch whose turn-on waits for the switch-node sense leaves its body diode on for the
+       whole sense-to-gate delay (0.75 to 1 ns), about 22 mW, which takes efficiency at ss_hot
+       below 60%.
+     - serious
+     - Each turn-on taper starts from the PWM edge after a delay matched to the transition. The
+       sense only holds off the final stage, with a 1 ns timeout.
+     - ``converter`` efficiency at every corner; ``benches/blocks/power_stage.sp`` prints the
+       diode time per edge.
+   * - R2
+     - A 50% duty clamp leaves the rail near 1.08 V at ss_hot, 3.0 V and 150 mA, where the phase
+       needs about 0.53.
+     - serious
+     - Maximum duty about 90%, set by a minimum off-time at each phase's own SET pulse.
+     - ``converter`` regulation and ``startup`` at ss_hot; the converter bench prints each duty.
+   * - R3
+     - A ramp amplitude of VIN T / (R C) moves the crossover from 3 to 28 MHz over the corners.
+     - serious
+     - The ramp amplitude is regulated to VFF = 0.15 x VIN, and the type-III zeros sit on the
+       output filter's real poles.
+     - ``loop_gain`` and ``error_amp_ac`` at every corner; the ``ramp_gen`` block rows.
+   * - R4
+     - 200 ps of skew between the phases raises the ripple at 3.6 V and code 45 past 20 mV.
+     - serious
+     - Phase skew of 80 ps or less, with SET1, SET2 and the ramp resets on matched paths.
+     - ``ripple`` at every corner; the converter bench prints the phase shift and the
+       ``ramp_gen`` bench the skew.
+   * - R5
+     - The sign-off's CPU time had no margin against CI's limit.
+     - serious
+     - Operating-point starts with the slow states held by ``.ic``, short windows, and a CPU
+       budget per bench. Superseded in its figures by R15.
+     - Run times printed by ``.ci/run``.
+   * - R6
+     - A 2 kohm rhigh segment at 0.5 um width gives 4.9 mV (1 sigma) at the output at code 45.
+     - moderate
+     - Each DAC segment is 3.2 um by 4.5 um (14.4 um2).
+     - ``accuracy_mismatch``.
+   * - R7
+     - With VDDC lost and VIN present, latching shifters can leave a high side on.
+     - serious
+     - The enable shifter holds no state and needs RUN actively high, and a VDDC-present
+       detector forces ENH low below about 0.9 V.
+     - ``benches/blocks/level_shift.sp`` for the detector alone. The ``supply_faults`` bench is
+       not written yet.
+   * - R8
+     - VDDC before VIN, or a VIN dip, winds COMP up, and the output overshoots when VIN returns.
+     - serious
+     - A VIN undervoltage detector feeds ``power_ok``. COMP is clamped and the type-III
+       capacitors reset while RUN is low, and the sequencer restarts from code 0.
+     - ``sequencer`` bench. The ``supply_faults`` bench is not written yet.
+   * - R9
+     - With the clock lost, both low sides hold the rail at 0 and the loop winds up.
+     - serious
+     - A missing-clock detector in ``ramp_gen`` drops CLK_OK, and so POWER_OK, and raises it
+       only after four or more clock cycles.
+     - ``ramp_gen`` block bench. The ``clock_loss`` bench is not written yet.
+   * - R10
+     - The hv switches at 0.45 and 0.4 um see up to 3.6 V, beyond their rating.
+     - moderate
+     - Every hv device but the four switches uses the rated lengths. Efficiency at the rated
+       lengths is to be measured at ss_hot.
+     - Not run yet: it waits for the converter at ss_hot.
+   * - R11
+     - Below code 40 the NMOS input pair is off at ss_cold, and the output jumps when it wakes.
+     - moderate
+     - A complementary input stage, and COMP's low clamp just below the ramp valley.
+     - ``startup`` at ss_cold, which prints the peak phase current.
+   * - R12
+     - A VIN dip shorter than a clock period slips past a synchroniser, so the rail restarts at
+       full code with COMP carried above the ramp.
+     - serious
+     - The sequencer catches every ``power_ok`` low asynchronously and restarts from code 0.
+       level_shift holds POWER_OK low for at least four clock cycles after any cause.
+     - ``sequencer`` bench (a 3 ns ``power_ok`` pulse between two edges) and the level_shift
+       block bench with a 5 ns VIN dip. The ``supply_faults`` bench is not written yet.
+   * - R13
+     - The balance rows run with identical phases. Comparator offsets alone give about 30%
+       imbalance at 3 sigma.
+     - serious
+     - The offset difference between the phases is budgeted at 3 mV (3 sigma), by device area.
+       A project row holds the imbalance to 15% in the mismatch run.
+     - ``balance_mismatch`` in ``signoff/norphase.toml``.
+   * - R14
+     - The output leads the soft start by 35 to 40 mV and overshoots by 3.4% at typical.
+     - serious
+     - The last ten codes of a rising ramp take four cycles each, 1.8 us in all.
+     - ``startup`` at every corner; the ``sequencer`` bench times the code steps.
+   * - R15
+     - The first cut's converter run cost 14 CPU-minutes for 0.8 us, and its post script 3 more.
+     - serious
+     - Operating-point start, 0.35 us simulated, only the window stored, reltol = 1e-3, lean
+       controller cells, and a post script linear in the table's length.
+     - Run times printed by ``.ci/run``.
+
+Cases of the second review
+--------------------------
+
+Three cases from the second reading of the plan were checked against the design.
+
+1. A VIN dip shorter than a clock period resets the compensation but not the sequencer. The RTL
+   half was already there (the asynchronous capture of ``power_ok``). The analog half, POWER_OK
+   held low for four cycles, is R12.
+2. Phase balance judged without mismatch is R13.
+3. The output leading the soft start is R14, already in the RTL.
