@@ -1,10 +1,12 @@
 # norphase
 
-.PHONY: converter test tests signoff clean
+.PHONY: converter test tests signoff cosim blocks clean
+
+COSIM = build/cosim/sequencer_cosim.vvp
 
 # run the closed-loop converter at typical, code 60 and 150 mA
-converter:
-	signoff sim benches/design.toml converter --corner tt --out build/signoff/converter
+converter: cosim
+	signoff sim signoff/norphase.toml converter --corner tt --out build/signoff/converter
 
 # run the project's own tests, then the sign-off, as CI does
 test: tests signoff
@@ -12,10 +14,21 @@ test: tests signoff
 tests:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: cosim
 	signoff run signoff/norphase.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# build the sequencer wrapper that the start-up bench runs in d_cosim
+cosim: $(COSIM)
+
+$(COSIM): rtl/sequencer.sv tb/sequencer_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ tb/sequencer_cosim.sv rtl/sequencer.sv
+
+# run the block benches that the sign-off leaves out, at typical
+blocks:
+	signoff sim benches/blocks.toml ref_dac power_stage --corner tt
 
 clean:
 	rm -rf build

@@ -35,11 +35,20 @@ vp_vdd p_vdd 0 {vdd}
 vp_vref p_vref 0 0.64
 
 * initial state from the operating point's parameters
-* The run starts from its operating point with the slow states held at their expected values:
-* the output and sense node at the target, each winding at half the load (through the switch
-* nodes), COMP where the ramps give the duty, and the type-III capacitors at the same level.
+* The run starts from its operating point with the slow states held at their expected values,
+* 0.2 ns before the clock edge of phase 2 with phase 1 in its on time: the output and sense node
+* at the target, each winding at half the load (set through the switch nodes), COMP where the
+* ramps give the duty, the error amplifier's inner nodes and type-III capacitors at the same
+* level, the ramp integrator and the clock-good timer and counter settled, phase 1's comparator
+* armed and phase 2's done.
 .param ishare = {iload_ma * 0.5m}
 .param vsw0 = {vout0 + ishare * 0.785}
-.param comp0 = {0.30 + 0.15 * (vout0 + ishare * 1.6)}
+.param comp0 = {0.265 + 0.15 * (vout0 + ishare * 1.6)}
+.param ramp0 = {0.265 + 0.15 * vin * 0.35}
+.param integrator0 = {0.56 - 0.82 * (vdd - 1.2) + 0.1 * (vin - 3.6)}
 .ic v(vout)={vout0} v(sense)={vout0} v(sw1)={vsw0} v(sw2)={vsw0}
-.ic v(xdut.comp)={comp0} v(xdut.xea.n1)={comp0} v(xdut.xea.fb)={vout0 / 2} v(xdut.xea.n3)={vout0}
+.ic v(xdut.comp)={comp0} v(xdut.xea.out)={comp0} v(xdut.xea.n1)={comp0} v(xdut.xea.y)={vdd - 0.56}
+.ic v(xdut.xea.fb)={vout0 / 2} v(xdut.xea.n3)={vout0}
+.ic v(xdut.xramp.ao)={integrator0} v(xdut.xramp.aop)={integrator0} v(xdut.xramp.gc)={vdd} v(xdut.xramp.miss_c)=0
+.ic v(xdut.ramp1)={ramp0} v(xdut.xcmp1.a)={vdd} v(xdut.xcmp1.ab)=0 v(xdut.xcmp1.dn)=0 v(xdut.xcmp1.dnb)={vdd}
+.ic v(xdut.xcmp2.a)={vdd} v(xdut.xcmp2.ab)=0 v(xdut.xcmp2.dn)={vdd} v(xdut.xcmp2.dnb)=0

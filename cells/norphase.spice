@@ -12,7 +12,7 @@ xcmp1 VDDC GND BIAS_EN ib_cmp1 ramp1 comp set1 pwm1 pwm_comparator
 xcmp2 VDDC GND BIAS_EN ib_cmp2 ramp2 comp set2 pwm2 pwm_comparator
 
 * VIN domain
-xls VIN VDDC GND BIAS_EN DRV_EN clk_ok pwm1 pwm2 ph1 ph2 enh vff POWER_OK run level_shift
+xls VIN VDDC GND VREF BIAS_EN DRV_EN clk_ok pwm1 pwm2 ph1 ph2 enh vff POWER_OK run level_shift
 xps VIN GND ph1 ph2 enh SW1 SW2 power_stage
 
 * wire loads between the blocks

@@ -21,9 +21,9 @@ rph2 ph2s ph2 200
 ven ens 0 {vin}
 ren ens enh 200
 
-* Start near the steady state; inductor currents build up in the first cycles
+* Start from the operating point with the output at 1.2 V; the winding currents build up in the first cycles
 .ic v(vin)={vin} v(vinb)={vin} v(vout)=1.2
-.tran 200p 240n uic
+.tran 20p 240n
 
 .control
 save v(vin) v(vinb) v(vout) v(sw1) v(sw2) v(xsup.src) i(v.xsup.vsrc) i(vmeter) l.xpair.l1#branch l.xpair.l2#branch
