@@ -43,12 +43,13 @@ vp_vref p_vref 0 0.64
 * armed and phase 2's done.
 .param ishare = {iload_ma * 0.5m}
 .param vsw0 = {vout0 + ishare * 0.785}
-.param comp0 = {0.265 + 0.15 * (vout0 + ishare * 1.6)}
-.param ramp0 = {0.265 + 0.15 * vin * 0.35}
-.param integrator0 = {0.56 - 0.82 * (vdd - 1.2) + 0.1 * (vin - 3.6)}
+.param comp0 = {0.30 + 0.15 * (vout0 + ishare * 1.6)}
+.param ramp0 = {0.30 + 0.15 * vin * 0.35}
+.param integrator0 = {0.55 + 0.1 * (vin - 3.3) - (vdd - 1.2)}
 .ic v(vout)={vout0} v(sense)={vout0} v(sw1)={vsw0} v(sw2)={vsw0}
 .ic v(xdut.comp)={comp0} v(xdut.xea.out)={comp0} v(xdut.xea.n1)={comp0} v(xdut.xea.y)={vdd - 0.56}
 .ic v(xdut.xea.fb)={vout0 / 2} v(xdut.xea.n3)={vout0}
 .ic v(xdut.xramp.ao)={integrator0} v(xdut.xramp.aop)={integrator0} v(xdut.xramp.gc)={vdd} v(xdut.xramp.miss_c)=0
+.ic v(xdut.xramp.fm)={(0.15 * vin + 0.558) / 2} v(xdut.xramp.hv)=0.30
 .ic v(xdut.ramp1)={ramp0} v(xdut.xcmp1.a)={vdd} v(xdut.xcmp1.ab)=0 v(xdut.xcmp1.dn)=0 v(xdut.xcmp1.dnb)={vdd}
 .ic v(xdut.xcmp2.a)={vdd} v(xdut.xcmp2.ab)=0 v(xdut.xcmp2.dn)={vdd} v(xdut.xcmp2.dnb)=0

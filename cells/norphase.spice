@@ -7,7 +7,7 @@ xdac VDDC GND VREF B5 B4 B3 B2 B1 B0 ref ref_dac
 
 * voltage loop
 xea VDDC GND BIAS_EN run ib_ea VOUT ref comp error_amp
-xramp VDDC GND BIAS_EN ib_ramp vff CLK ramp1 ramp2 set1 set2 clk_ok ramp_gen
+xramp VDDC GND BIAS_EN ib_ramp VREF vff CLK ramp1 ramp2 set1 set2 clk_ok ramp_gen
 xcmp1 VDDC GND BIAS_EN ib_cmp1 ramp1 comp set1 pwm1 pwm_comparator
 xcmp2 VDDC GND BIAS_EN ib_cmp2 ramp2 comp set2 pwm2 pwm_comparator
 

@@ -1,5 +1,5 @@
 * Ramp generator with set pulses and missing-clock detector
-.subckt ramp_gen VDDC GND EN IB VFF CLK RAMP1 RAMP2 SET1 SET2 CLK_OK
+.subckt ramp_gen VDDC GND EN IB VREF VFF CLK RAMP1 RAMP2 SET1 SET2 CLK_OK
 
 * enable inverter
 xenp enb EN VDDC VDDC sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -15,25 +15,25 @@ xmt miss_c pb VDDC VDDC sg13_lv_pmos w=0.5u l=2u ng=1 ; 0.5 uA, missing-clock ti
 xat1 at1 IB GND GND sg13_lv_nmos w=2u l=1u ng=1 ; 1 uA, amplitude amplifier tails
 xat2 at2 IB GND GND sg13_lv_nmos w=2u l=1u ng=1
 
-* reference divider
-* The valley is 0.225 of VDDC, so the peak stays under 0.84 V at 1.32 V and 3.6 V in.
-* VR2 sits under twice VREF by the filter's own droop, trimmed at tt.
-xrs rsw enb VDDC VDDC sg13_lv_pmos w=1u l=0.13u ng=1
-xrh rsw vr2 GND rhigh w=0.5u l=117u b=1 ; 1.1 Mohm in all, 1 uA
-xrt vr2 vref GND rhigh w=0.5u l=38u b=1
-xrb vref GND GND rhigh w=0.5u l=45u b=1
-xcref vref GND cap_cmim w=5.8u l=5.8u ; takes the kickback of the amplifier gates
+* valley and filter references from VREF
+* The switch sits at the bottom, so the string floats up to VREF and draws nothing while disabled.
+* vr2 is 0.56 V, under twice the floor by the filter's own droop, trimmed at tt.
+xrft VREF vr2 GND rhigh w=0.5u l=13.9u b=1 ; 4.03 of 32 units, about 600 kohm in all
+xrfm vr2 floor GND rhigh w=0.5u l=44.6u b=1 ; 12.97 units
+xrfb floor fsw GND rhigh w=0.5u l=51.6u b=1 ; 15 units, the floor is 0.300 V
+xrfs fsw EN GND GND sg13_lv_nmos w=2u l=0.13u ng=1 ; under 1 kohm, 0.3% of the lower leg
+xcfl floor GND cap_cmim w=5.8u l=5.8u ; takes the kickback of the amplifier gates
 xcvr2 vr2 GND cap_cmim w=5.8u l=5.8u
 
 * valley sampler
-* Sample each ramp itself at the end of its set pulse, so the loop holds the ramp start and takes out the reset switch drop.
+* Sample each ramp itself during its set pulse, so the loop holds the ramp start and takes out the reset switch drop.
 xsa1 RAMP1 SET1 hv GND sg13_lv_nmos w=1u l=0.13u ng=1 ; 0.3 ns with the hold capacitor
 xsa2 RAMP2 SET2 hv GND sg13_lv_nmos w=1u l=0.13u ng=1
 xchv hv GND cap_cmim w=5.8u l=5.8u ; 50 fF, settles onto the ramp within the shortest set pulse
 
 * valley amplifier
 xva1 vd1 hv vtail vtail sg13_lv_pmos w=4u l=1u ng=2 ; PMOS pair at 0.30 V, body on the tail
-xva2 vg vref vtail vtail sg13_lv_pmos w=4u l=1u ng=2
+xva2 vg floor vtail vtail sg13_lv_pmos w=4u l=1u ng=2
 xvl1 vd1 vd1 GND GND sg13_lv_nmos w=1u l=2u ng=1
 xvl2 vg vd1 GND GND sg13_lv_nmos w=1u l=2u ng=1
 
@@ -59,7 +59,7 @@ xi2n s2b SET2 GND GND sg13_lv_nmos w=0.3u l=0.13u ng=1
 xi2p s2b SET2 VDDC VDDC sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * amplitude amplifier
-* Twice the filtered mean is compared with VFF + VR2, so the amplitude follows VFF.
+* Twice the filtered mean is compared with VFF + vr2, so the amplitude follows VFF.
 xaf1 aoi fm at1 GND sg13_lv_nmos w=8u l=1u ng=2 ; weak inversion, 0.3 V from gate to source at ss_cold
 xavf ad VFF at1 GND sg13_lv_nmos w=8u l=1u ng=2
 xaf2 aoi fm at2 GND sg13_lv_nmos w=8u l=1u ng=2
@@ -69,11 +69,11 @@ xalo aoi ad VDDC VDDC sg13_lv_pmos w=1u l=2u ng=1
 * Open the output while disabled, since the pair would carry the mirror current into the pull-down.
 xaos aoi enb ao VDDC sg13_lv_pmos w=1u l=0.13u ng=1
 
-* loop integrator, 0.8 pF in two halves
-* While disabled, one half is charged to VDDC and the other emptied. EN joins them, so the loop starts from 0.55 of VDDC, near its settled level, with no current drawn while off.
-xci ao GND cap_cmim w=17u l=17u
-xcip aop GND cap_cmim w=15.4u l=15.4u
-xaou ao EN VDDC VDDC sg13_lv_pmos w=0.5u l=0.13u ng=1
+* loop integrator, 0.8 pF
+* While disabled, 0.7 pF is charged to VREF and 0.1 pF emptied. EN joins them at 0.56 V, near the settled level, with no current drawn while off.
+xci ao GND cap_cmim w=21.7u l=21.7u
+xcip aop GND cap_cmim w=8.2u l=8.2u
+xaou ao EN VREF VDDC sg13_lv_pmos w=2u l=0.13u ng=1
 xaod aop enb GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1
 xaoj ao EN aop GND sg13_lv_nmos w=1u l=0.13u ng=1
 
@@ -96,8 +96,8 @@ xcp2 RAMP2 pg rs2 VDDC sg13_lv_pmos w=16u l=2u ng=4
 * ramp capacitors and resets
 xcr1 RAMP1 GND cap_cmim w=5.8u l=5.8u ; 50 fF beside the comparator input, small for the supply budget
 xcr2 RAMP2 GND cap_cmim w=5.8u l=5.8u
-xrr1 RAMP1 SET1 VALLEY GND sg13_lv_nmos w=4u l=0.13u ng=1 ; 300 ohm, settles well inside the set pulse
-xrr2 RAMP2 SET2 VALLEY GND sg13_lv_nmos w=4u l=0.13u ng=1
+xrr1 RAMP1 SET1 VALLEY GND sg13_lv_nmos w=8u l=0.13u ng=2 ; 150 ohm, pulls a ramp stuck at VDDC after enable down within one set pulse at ss_cold
+xrr2 RAMP2 SET2 VALLEY GND sg13_lv_nmos w=8u l=0.13u ng=2
 
 * clock gate
 * A slow fall and a fast rise here balance the extra inverter in the phase 2 path.
@@ -144,8 +144,8 @@ xm2p miss mb VDDC VDDC sg13_lv_pmos w=0.5u l=0.13u ng=1
 * clock-good counter
 * Each phase 1 set pulse shares 10 fF into 100 fF, so the output needs six or more cycles to cross half the rail.
 xpr pp SET1 VDDC VDDC sg13_lv_pmos w=0.3u l=0.13u ng=1
-xpt1 pp ckx pt VDDC sg13_lv_pmos w=0.5u l=0.13u ng=1
-xpt2 pt ckb1 gc VDDC sg13_lv_pmos w=0.5u l=0.13u ng=1
+xpc1 pp ckx pt VDDC sg13_lv_pmos w=0.5u l=0.13u ng=1
+xpc2 pt ckb1 gc VDDC sg13_lv_pmos w=0.5u l=0.13u ng=1
 xcpp pp GND cap_cmim w=2.6u l=2.6u
 xcgc gc GND cap_cmim w=8.2u l=8.2u
 xgr gc miss GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1

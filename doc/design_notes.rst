@@ -81,9 +81,18 @@ twice the filtered mean of the rising ramps with VFF plus a reference. On the wa
 * The valley sampler read the shared valley node, which sits below the ramp start by the reset
   switch drop. It now samples each ramp itself.
 
+* The valley and the amplitude references were ratios of VDDC, so the valley moved from 0.227 to
+  0.289 V over the corners. They now come from VREF (a new port of ramp_gen), and the valley is
+  0.279 to 0.302 V. The internal reference node was renamed, because ngspice is case-insensitive
+  and it would have shorted to the new port.
+* A held-peak measurement of the amplitude read 70 mV under the true peak: the only safe sampling
+  window, from the clock edge to the set pulse, is about 0.17 ns, and each switch's charge kick is
+  large against it. It was dropped.
+* After enable the ramps sit near VDDC, and at ss_cold one set pulse could not pull them down. The
+  reset switches were widened to 8 um.
+
 Still open: the filtered mean falls short of the true mean by a corner-dependent amount (amplitude
-0.93 to 1.06 of VFF over the corners), and the valley is a VDDC ratio (0.227 to 0.289 V). Both
-rows are in ``signoff/pending``.
+0.89 to 1.06 of VFF over the corners 300 ns after enable). The row is in ``signoff/pending``.
 
 PWM comparator
 --------------

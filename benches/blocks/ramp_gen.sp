@@ -15,6 +15,12 @@ xrft vin vff 0 rhigh w=1u l=187.3u b=0
 xrfb vff 0 0 rhigh w=1u l=33.06u b=0
 cwvff vff 0 30f
 
+* reference, 0.64 V through 10 ohm, loaded by the DAC string
+vref vref_src 0 0.64
+rref vref_src vref 10
+rdac vref 0 128k
+vrmeas vref vref_dut 0
+
 * enable at 20 ns
 ven en_src 0 pwl(0 0 20n 0 20.2n {vdd})
 ren en_src en 100
@@ -92,7 +98,7 @@ vck clk_src 0 pwl(
 + )
 rck clk_src clk 50
 
-xdut vddc_dut 0 en ib vff clk ramp1 ramp2 set1 set2 clk_ok ramp_gen
+xdut vddc_dut 0 en ib vref_dut vff clk ramp1 ramp2 set1 set2 clk_ok ramp_gen
 
 * comparator, latch and level shifter loads
 cr1 ramp1 0 0.3p
@@ -102,7 +108,7 @@ cs2 set2 0 30f
 cok clk_ok 0 40f
 
 .control
-save ramp1 ramp2 set1 set2 clk_ok clk vff vddc vmeas#branch vib#branch xdut.ao
+save ramp1 ramp2 set1 set2 clk_ok clk vff vddc vmeas#branch vib#branch vrmeas#branch xdut.ao
 tran 100p 990n
 echo "simulation done"
 
@@ -113,7 +119,9 @@ let th = vddm / 2
 * disabled state, before EN
 meas tran idd_off avg vmeas#branch from=10n to=19n
 meas tran ib_off avg vib#branch from=10n to=19n
+meas tran iref_off avg vrmeas#branch from=10n to=19n
 let off_current_na = (idd_off + ib_off) * 1e9
+let vref_off_na = iref_off * 1e9
 meas tran set1_off max v(set1) from=1n to=19n
 meas tran set2_off max v(set2) from=1n to=19n
 meas tran ramp_off max v(ramp1) from=1n to=19n
@@ -174,6 +182,8 @@ meas tran idd avg vmeas#branch from=300n to=400n
 meas tran ibr avg vib#branch from=300n to=400n
 let supply_ua = (idd + ibr) * 1e6
 let ib_ua = ibr * 1e6
+meas tran iref avg vrmeas#branch from=300n to=400n
+let vref_ua = iref * 1e6
 
 * settling after EN, cycle by cycle against the settled cycle
 let k = 0
@@ -251,6 +261,6 @@ print ramp_mismatch_pct amplitude_diff_pct valley_diff_mv slope_v_per_us
 print set_width_ns set2_width_ns skew_ps set_delay_ps
 print settle_en_ns settle_step_ns amplitude_ratio_step peak_step_v vff_step_v
 print clk_ok_en_ns clk_ok_drop_ns clk_ok_return_cycles ao_v ao_step_v
-print supply_ua ib_ua off_current_na set_off_v ramp_off_v clk_ok_off_v
+print supply_ua ib_ua vref_ua off_current_na vref_off_na set_off_v ramp_off_v clk_ok_off_v
 .endc
 .end
