@@ -12,7 +12,7 @@ iload vl 0 pwl(0 75m 200n 75m 205n 150m)
 .control
 * keep the output from 150 ns on
 save v(vout)
-tran 0.2n 400n 150n
+tran 20p 400n 150n
 meas tran before avg v(vout) from=150n to=200n
 meas tran lowest min v(vout) from=200n to=400n
 meas tran after avg v(vout) from=350n to=400n

@@ -19,7 +19,7 @@ iload vl 0 {iload_ma * 1m}
 .control
 * keep both sides of the injection over the last 500 ns
 save v(vout) v(sense)
-tran 0.2n 600n 99n
+tran 20p 600n 99n
 set wr_singlescale
 set wr_vecnames
 wrdata loop_gain.txt v(vout) v(sense)

@@ -125,9 +125,24 @@ the node named in most stops, and the clock now starts high so that phase 2's ed
 The closed-loop start then follows the steady state for the first nanoseconds, but the loop still
 reaches hard-switched edges before it settles.
 
-The next step is a power stage whose low side is turned on at once when its switch node falls below
-ground (so the node is clamped near one diode drop), or a clamp beside each low side, and a check of
-the kit model's reverse conduction at these currents.
+Bisecting with bare switches showed where the stop comes from. Two bare half bridges (the two
+switches alone, driven by ideal gate edges) into the coupled pair at 450 mA stop at their first
+high-side turn-off with a time-step limit of 5 ps or more, and run through with 2 ps. The whole
+open-loop stage at 450 mA runs through 240 ns with a 5 ps limit (55 CPU-seconds) and stops with
+10 ps. A single half bridge into one inductor runs through. So the stop is a matter of ngspice's
+step control at the fastest switch-node edges with the kit's switch models, not of the drivers. A
+5 ps limit on the closed-loop converter cost more than 11 CPU-minutes at tt without finishing its
+0.35 us, against a budget of 5, so the decks keep a 20 ps limit, with which the closed loop runs
+through its first 127 ns at tt before it stops.
+
+In those 127 ns the converter switches with both phases interleaved and zero-voltage turn-on at most
+edges, but the output swings from 1.30 V down to 0.92 V and back, so the loop is not settled. COMP
+also steps down by about 60 mV at each reset of ramp 1, the kick of the comparator's input pair
+through the error amplifier's output resistance. Both need a run that finishes to be studied.
+
+The next steps are a power stage whose low side turns on at once when its switch node falls below
+ground (so the node is clamped near one diode drop and the fastest edges go), a check of the kit
+model's reverse conduction at these currents, and a cheaper closed-loop run at a 5 ps limit.
 
 The comparison of the converter's figures at reltol = 1e-3 and 1e-4 waits for a converter run that
 finishes. The sign-off runs at reltol = 1e-3.
