@@ -14,7 +14,7 @@ resr nc GND 5m
 .ends coupled_pair
 
 * Input supply with its decoupling
-* 1 nH of package lead and 0.1 ohm of source, decoupled by 10 nF at the pins. The decoupler's
+* 1 nH of package pin and 0.1 ohm of source, decoupled by 10 nF at the pins. The decoupler's
 * ESR (about 20 mohm, 6 mV at the switch current) is left out, because its internal node stops
 * the closed-loop runs with a time step too small at every switch-node fall.
 .subckt vin_supply VIN GND value=3.3
