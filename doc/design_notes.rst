@@ -146,3 +146,15 @@ model's reverse conduction at these currents, and a cheaper closed-loop run at a
 
 The comparison of the converter's figures at reltol = 1e-3 and 1e-4 waits for a converter run that
 finishes. The sign-off runs at reltol = 1e-3.
+
+What the finished converter runs show
+-------------------------------------
+
+In the sign-off run with the 20 ps limit, 5 of the 56 converter runs reached their end (tt at code 45
+and 60 with 3.0 V and 150 mA, tt at code 60 and 75 mA in one mismatch sample, and two ss_cold runs).
+In all five both phases switch 179.2 to 179.7 degrees apart with 0.4 to 2.4% imbalance, the
+controller draws 690 to 710 uA at tt, and the low-side diodes conduct 160 to 230 ps per edge (high
+side 0 to 136 ps). The loop is not settled in the window: the output sits 4.8 to 11.3% above its
+target and swings 98 to 165 mV peak to peak, against about 16 mV of switching ripple, so the
+efficiency figures of these runs (45 to 79%) are not steady-state figures. A limit cycle of the
+voltage loop, fed by the comparators' kick on COMP at each ramp reset, is the first suspect.

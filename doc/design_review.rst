@@ -58,14 +58,15 @@ row says so, and the part stands in ``signoff/pending``.
      - serious
      - The enable shifter holds no state and needs RUN actively high, and a VDDC-present
        detector forces ENH low below about 0.9 V.
-     - ``benches/blocks/level_shift.sp`` for the detector alone. The ``supply_faults`` bench is
-       not written yet.
+     - The project row ``vddc_detector`` on the level_shift bench (ENH forced low at 0.82 to
+       0.89 V of VDDC). The ``supply_faults`` bench is not written yet.
    * - R8
      - VDDC before VIN, or a VIN dip, winds COMP up, and the output overshoots when VIN returns.
      - serious
      - A VIN undervoltage detector feeds ``power_ok``. COMP is clamped and the type-III
        capacitors reset while RUN is low, and the sequencer restarts from code 0.
-     - ``sequencer`` bench. The ``supply_faults`` bench is not written yet.
+     - ``sequencer`` bench, and the project row ``undervoltage_falling`` on the level_shift
+       bench (2.63 to 2.67 V falling, from VREF). The ``supply_faults`` bench is not written yet.
    * - R9
      - With the clock lost, both low sides hold the rail at 0 and the loop winds up.
      - serious
@@ -89,15 +90,17 @@ row says so, and the part stands in ``signoff/pending``.
      - serious
      - The sequencer catches every ``power_ok`` low asynchronously and restarts from code 0.
        level_shift holds POWER_OK low for at least four clock cycles after any cause.
-     - ``sequencer`` bench (a 3 ns ``power_ok`` pulse between two edges) and the level_shift
-       block bench with a 5 ns VIN dip. The ``supply_faults`` bench is not written yet.
+     - ``sequencer`` bench (a 3 ns ``power_ok`` pulse between two edges) and the project row
+       ``power_ok_hold`` on the level_shift bench (a 5 ns VIN dip to 2.5 V holds POWER_OK low for
+       55 to 87 ns over the corners). The ``supply_faults`` bench is not written yet.
    * - R13
      - The balance rows run with identical phases. Comparator offsets alone give about 30%
        imbalance at 3 sigma.
      - serious
      - The offset difference between the phases is budgeted at 3 mV (3 sigma), by device area.
        A project row holds the imbalance to 15% in the mismatch run.
-     - ``balance_mismatch`` in ``signoff/norphase.toml``.
+     - The project rows ``balance_mismatch`` (no converter run finishes yet) and
+       ``comparator_offset_sigma`` (1.03 mV against 0.7 mV), both in ``signoff/pending``.
    * - R14
      - The output leads the soft start by 35 to 40 mV and overshoots by 3.4% at typical.
      - serious

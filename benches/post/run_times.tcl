@@ -17,11 +17,20 @@ foreach deck [lsort [glob -nocomplain -directory $root */*/run.sp */*/*/run.sp]]
     set folder [file dirname $deck]
     set log [file join $folder run.log]
     if {![file exists $log]} {
-        lappend rows [list [file join {*}[lrange [file split $folder] end-1 end]] "no log"]
+        lappend rows [list [string range $folder [string length $root]+1 end] "no log"]
         continue
     }
     set seconds [expr {[file mtime $log] - [file mtime $deck]}]
     set name [string range $folder [string length $root]+1 end]
+
+    # a log without ngspice's closing lines belongs to a run that was stopped from outside
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {Simulation executed|simulation\(s\) aborted|no simulations run} $text]} {
+        lappend rows [list $name "stopped before its end, no time"]
+        continue
+    }
     lappend rows [list $name [format "%.1f min" [expr {$seconds / 60.0}]]]
 }
 if {![llength $rows]} {

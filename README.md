@@ -33,10 +33,12 @@ the bias, ramps the DAC code as a soft start and back down at power-down.
 
 ## Status
 
-The blocks work on their own at every corner, but no closed-loop converter run finishes yet: each
-stops with "timestep too small" at the power stage's first hard-switched edges (see
-doc/design_notes.rst). Every specification row that waits for it is listed, with its reason, in
-signoff/pending, which CI prints.
+The blocks work on their own at every corner, and the closed loop switches with both phases
+interleaved, but the converter does not regulate yet. Most closed-loop runs stop with "timestep too
+small" at a fast switch-node edge, and the few that reach their end show the loop unsettled (output
+5 to 11% high with about 100 to 165 mV of swing). doc/design_notes.rst has the details. Every
+specification row that waits for it is listed, with its reason, in signoff/pending, which CI
+prints.
 
 | figure | result | run |
 |---|---|---|
@@ -47,7 +49,9 @@ signoff/pending, which CI prints.
 | POWER_OK hold after a 5 ns dip | 55 to 87 ns, schematic | `signoff run`, bench level_shift |
 | VIN undervoltage threshold | 2.63 to 2.67 V falling, 2.79 to 2.82 V rising, schematic | `signoff run`, bench level_shift |
 | PWM comparator delay, 10 mV overdrive | 2.70 ns at tt (plan 1 ns, unmet), schematic | `signoff run`, bench pwm_comparator |
-| efficiency, regulation, ripple, balance, accuracy, start-up, undershoot, loop margin | not measured: no converter run finishes | `signoff run`, benches converter, startup, load_step, loop_gain |
+| phase shift and imbalance in the closed loop | 179.2 to 179.7 degrees, 0.4 to 2.4% in the 5 runs that finish (loop not settled), schematic | `signoff run`, bench converter |
+| controller current from VDDC | 690 to 710 uA at tt in those runs (limit 900 uA), schematic | `signoff run`, bench converter |
+| efficiency, regulation, ripple, accuracy, start-up, undershoot, loop margin | not measured: no run at the rows' conditions finishes | `signoff run`, benches converter, startup, load_step, loop_gain |
 | sequencer self-checking bench and reset test | 0 failures, 0 unknown outputs | `signoff run`, benches sequencer and sequencer_reset |
 
 ## Use
