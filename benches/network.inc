@@ -2,10 +2,11 @@
 
 * Coupled pair and output capacitor
 * Negative k couples the windings inversely, so the common-mode inductance is L(1 - k) = 8.5 nH.
-* 0.785 ohm per winding gives Q = 20 at 100 MHz. i1 and i2 start the winding currents under uic.
-.subckt coupled_pair SW1 SW2 VOUT GND i1=0 i2=0
-l1 SW1 n1 25n ic={i1}
-l2 SW2 n2 25n ic={i2}
+* 0.785 ohm per winding gives Q = 20 at 100 MHz. The decks start from an operating point, so the
+* winding currents start from the switch nodes' .ic values.
+.subckt coupled_pair SW1 SW2 VOUT GND
+l1 SW1 n1 25n
+l2 SW2 n2 25n
 k12 l1 l2 -0.66
 r1 n1 VOUT 0.785
 r2 n2 VOUT 0.785

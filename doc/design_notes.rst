@@ -125,6 +125,11 @@ the node named in most stops, and the clock now starts high so that phase 2's ed
 The closed-loop start then follows the steady state for the first nanoseconds, but the loop still
 reaches hard-switched edges before it settles.
 
+One start also failed for a bench reason. At the operating point the clock stands still, so the
+ramp generator's missing-clock timer sat at VDDC and cleared CLK_OK 0.6 ns into the run. POWER_OK
+and RUN fell, the switches stopped, and the output discharged for the 70 ns of the POWER_OK hold.
+The timer and the clock-good counter are now held at their running values by ``.ic``.
+
 Bisecting with bare switches showed where the stop comes from. Two bare half bridges (the two
 switches alone, driven by ideal gate edges) into the coupled pair at 450 mA stop at their first
 high-side turn-off with a time-step limit of 5 ps or more, and run through with 2 ps. The whole
