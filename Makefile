@@ -6,7 +6,8 @@ COSIM = build/cosim/sequencer_cosim.vvp
 
 # run the closed-loop converter at typical, code 60 and 150 mA
 converter: cosim
-	signoff sim signoff/norphase.toml converter --corner tt --out build/signoff/converter
+	signoff sim signoff/norphase.toml converter --corner tt --samples 0 \
+		--at code=60 --at iload_ma=150 --at vin=3.3 --out build/signoff/converter
 
 # run the project's own tests, then the sign-off, as CI does
 test: tests signoff
