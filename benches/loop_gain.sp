@@ -5,14 +5,13 @@ norphase loop gain by injection at the divider top
 .include benches/closed_loop.inc
 
 * tones in series between the output and the sense input
-* Six tones of 4 mV on a 2 MHz grid; the last 500 ns hold a whole number of periods of each
-* tone and of the switching ripple.
-vtone1 vout t1 sin(0 4m 4meg)
-vtone2 t1 t2 sin(0 4m 6meg)
-vtone3 t2 t3 sin(0 4m 8meg)
-vtone4 t3 t4 sin(0 4m 10meg)
-vtone5 t4 t5 sin(0 4m 14meg)
-vtone6 t5 sense sin(0 4m 20meg)
+* Four tones of 4 mV at odd multiples of 2 MHz, so no sum or difference of two tones (an even
+* multiple) lands on a tone; the last 500 ns hold a whole number of periods of each tone and of
+* the switching ripple.
+vtone1 vout t1 sin(0 4m 6meg)
+vtone2 t1 t2 sin(0 4m 10meg)
+vtone3 t2 t3 sin(0 4m 14meg)
+vtone4 t3 sense sin(0 4m 18meg)
 vload vout vl 0
 iload vl 0 {iload_ma * 1m}
 

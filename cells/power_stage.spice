@@ -71,6 +71,19 @@ xnf1 gn e GND GND sg13_hv_nmos w=150u l=0.6u ng=30      $ turns the switch off, 
 xmp SW gp VIN VIN sg13_hv_pmos w=2500u l=0.4u ng=500    $ 1.9 ohm, below rated length for conduction loss
 xmn SW gn GND GND sg13_hv_nmos w=1400u l=0.45u ng=280   $ 1.0 ohm, below rated length
 
+* Pad ESD diodes, four of the kit's 4 kV pairs
+* The switch node leaves the chip here, so it needs its pad clamps. They also clamp the dead-time
+* excursion: without them the low side's reverse channel conduction takes the node to -2.6 V at
+* 0.2 A, with them it stops near -1.2 V at 0.45 A, which saves 1.4 points of efficiency at 150 mA.
+xesdn1 VIN SW GND diodevss_4kv
+xesdn2 VIN SW GND diodevss_4kv
+xesdn3 VIN SW GND diodevss_4kv
+xesdn4 VIN SW GND diodevss_4kv
+xesdp1 VIN SW GND diodevdd_4kv
+xesdp2 VIN SW GND diodevdd_4kv
+xesdp3 VIN SW GND diodevdd_4kv
+xesdp4 VIN SW GND diodevdd_4kv
+
 * Wire loads
 cw1 SW GND 300f
 cw2 gp GND 200f

@@ -145,15 +145,73 @@ edges, but the output swings from 1.30 V down to 0.92 V and back, so the loop is
 also steps down by about 60 mV at each reset of ramp 1, the kick of the comparator's input pair
 through the error amplifier's output resistance. Both need a run that finishes to be studied.
 
-The next steps are a power stage whose low side turns on at once when its switch node falls below
-ground (so the node is clamped near one diode drop and the fastest edges go), a check of the kit
-model's reverse conduction at these currents, and a cheaper closed-loop run at a 5 ps limit.
+The kit model's reverse conduction was then checked with a DC sweep of the low-side switch alone
+(gate, source and body at 0 V, current pulled out of the drain): 0.1 A needs -1.14 V and 0.5 A
+-2.41 V, and 99% of it flows in the channel, which turns on with the drain as its source, while the
+drain junction carries under 1%. So the deep excursion is the switch conducting as a MOSFET with
+its gate held low, not a diode.
 
-The comparison of the converter's figures at reltol = 1e-3 and 1e-4 waits for a converter run that
-finishes. The sign-off runs at reltol = 1e-3.
+A faster low-side turn-on was tried first, in the open-loop stage at 150, 300 and 450 mA with a
+20 ps limit. Larger first gates in the delay path, a predriver that no longer waits for the delay
+chain, and pull-up devices two and three times wider all failed: either the run still stopped, or
+the floating node between the two series pull-up devices shared its charge into the gate while the
+high side was still on, and the output fell from 1.19 V to 1.05 V through the overlap. With the
+devices in the other order the runs stopped at 150 mA as well. None of them was kept.
 
-What the finished converter runs show
--------------------------------------
+Pad clamps end the stops
+------------------------
+
+The switch nodes leave the chip, so each needs its pad ESD diodes anyway. Four of the kit's 4 kV
+pairs (diodevss_4kv to ground and diodevdd_4kv to VIN) on each switch node clamp the dead-time
+excursion to -1.1 to -1.4 V at 0.3 and 0.45 A, where the bare stage went to -2.6 V. The open-loop
+stage now runs through at 300 and 450 mA with the 20 ps limit, and its efficiency at 150 mA rose
+from 60.2% to 61.6%, because the dead-time current now flows at about half the voltage. The
+diodes are the kit's standard SPICE junction models. Two pairs clamp to -1.3 to -1.4 V and eight
+to -1.0 to -1.1 V; four were kept as the middle.
+
+The low side still conducts below ground for about 220 ps per edge (node more than 0.3 V below
+ground), now near -1.1 V instead of -2.6 V; the plan allows 300 ps per edge.
+
+The ramp generator's start state
+--------------------------------
+
+With the clamps the closed-loop run at tt (code 60, 150 mA, 3.3 V) ran through its 0.35 us, but
+the first one showed the output at 8% high after 60 ns and 24% low after 120 ns. The ramps started
+far from their state: at the operating point the clock stands still, so no reset charge reaches
+the valley shunt and it sat near 0.06 V, so the ramps started 0.24 V low, and ramp 2 sat at VDDC.
+The valley amplifier needs about 100 ns to recover, and in that time the duty ran from 0.47 to 0.31.
+The valley shunt, its gate and ramp 2 now get ``.ic`` values, and the integrator's level is the
+converter's own (0.47 V at tt), lower than in the ramp generator's bench, whose fixed 0.3 pF loads
+are larger than the comparators' inputs. The ramp then starts within 2% of its state.
+
+A 0.7 us run at tt showed what was left: the filtered ramp mean started 7 mV below its settled
+0.534 V, and the amplitude loop took it there over about 500 ns, moving the output by 25 mV on the
+way, which the ripple figure read as ripple. The mean's ``.ic`` now follows the settled value.
+
+Tolerance check
+---------------
+
+The converter deck at tt (code 60, 150 mA, 3.3 V), with the pad clamps and the earlier start state
+(before the ramp mean's ``.ic``), was run once at reltol = 1e-3 and once at 1e-4, each through
+``signoff sim`` on one thread:
+
+==================  ==============  ==============
+figure              reltol 1e-3     reltol 1e-4
+==================  ==============  ==============
+efficiency          67.01%          67.05%
+output error        +0.329%         +0.312%
+ripple (window)     28.44 mV        28.56 mV
+phase imbalance     1.94%           1.91%
+controller current  706.2 uA        706.2 uA
+low-side diode      216.7 ps/edge   217.8 ps/edge
+high-side diode     0 ps/edge       4.6 ps/edge
+CPU time            4.9 min         11.8 min
+==================  ==============  ==============
+
+Every figure moves by less than a tenth of its margin, so the sign-off keeps reltol = 1e-3.
+
+What the finished converter runs showed before the clamps
+-----------------------------------------------------------
 
 In the sign-off run with the 20 ps limit, 5 of the 56 converter runs reached their end (tt at code 45
 and 60 with 3.0 V and 150 mA, tt at code 60 and 75 mA in one mismatch sample, and two ss_cold runs).
@@ -162,4 +220,31 @@ controller draws 690 to 710 uA at tt, and the low-side diodes conduct 160 to 230
 side 0 to 136 ps). The loop is not settled in the window: the output sits 4.8 to 11.3% above its
 target and swings 98 to 165 mV peak to peak, against about 16 mV of switching ripple, so the
 efficiency figures of these runs (45 to 79%) are not steady-state figures. A limit cycle of the
-voltage loop, fed by the comparators' kick on COMP at each ramp reset, is the first suspect.
+voltage loop, fed by the comparators' kick on COMP at each ramp reset, was the first suspect; the
+cause was the ramp generator's start state, described above.
+
+The converter with the clamps and the start state
+-------------------------------------------------
+
+The converter deck was then run through ``signoff sim`` at every corner (0.3 us a run). At code
+60, 150 mA and 3.3 V it regulates at every corner: output error -0.6 to +2.0% (+0.7% at tt),
+phase imbalance 1.6 to 3.5%, efficiency 62.6 to 66.7% (65.6% at tt), phase shift 179.7 degrees.
+Over six mismatch samples at tt the imbalance is 0.6 to 13.6%, and over eighteen at 75 mA the
+output error +0.20 to +1.27%.
+
+What is left open:
+
+- Runs at 3.6 V at tt, ss_hot and ff_hot, and five of the eight at ff_hot, still stop with
+  "timestep too small" at a switch-node edge, named at the low-side switch's internal source node.
+- The run at tt, code 53 and 75 mA fails its operating point (gmin and source stepping fail, and
+  the transient operating point stops at the first pad diode).
+- Where the runs finish, the output still drifts by up to about 50 mV through the 100 ns window at
+  some corners and inputs (ss_hot at 3.0 V worst), which the ripple figure counts; within one cycle
+  the ripple is about 9 mV at tt. The ``.ic`` values come from tt and follow the corners only
+  roughly.
+- The loop gain by injection reads 42.2 degrees at tt, 45.7 at ss_cold and 12.5 at ss_hot, but the
+  14 MHz tone gives phases far from its neighbours, so the four-tone measurement needs checking
+  against single-tone runs before the compensation is changed.
+- The load step from 75 to 150 mA undershoots by 104 mV at tt and 184 mV at ss_hot (limit
+  150 mV); the run's first 100 ns are not fully settled either.
+- The start-up run does not finish within 25 CPU-minutes.

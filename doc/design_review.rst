@@ -21,9 +21,11 @@ row says so, and the part stands in ``signoff/pending``.
        below 60%.
      - serious
      - Each turn-on taper starts from the PWM edge after a delay matched to the transition. The
-       sense only holds off the final stage, with a 1 ns timeout.
-     - ``converter`` efficiency at every corner; ``benches/blocks/power_stage.sp`` prints the
-       diode time per edge.
+       sense only holds off the final stage, with a 1 ns timeout. The pad ESD diodes on each
+       switch node clamp the low side's dead-time excursion near -1.1 V instead of -2.6 V.
+     - ``converter`` efficiency at every corner (62.6 to 66.7% at code 60, 150 mA, 3.3 V) and
+       its diode time per edge (about 220 ps below ground on the low side at tt, near 0 on the
+       high side); ``benches/blocks/power_stage.sp`` prints the same in open loop.
    * - R2
      - A 50% duty clamp leaves the rail near 1.08 V at ss_hot, 3.0 V and 150 mA, where the phase
        needs about 0.53.
@@ -78,7 +80,8 @@ row says so, and the part stands in ``signoff/pending``.
      - moderate
      - Every hv device but the four switches uses the rated lengths. Efficiency at the rated
        lengths is to be measured at ss_hot.
-     - Not run yet: it waits for the converter at ss_hot.
+     - ``converter`` at ss_hot gives 62.6% at 3.3 V with the short switches. The switches at the
+       rated lengths have not been simulated.
    * - R11
      - Below code 40 the NMOS input pair is off at ss_cold, and the output jumps when it wakes.
      - moderate
@@ -99,8 +102,8 @@ row says so, and the part stands in ``signoff/pending``.
      - serious
      - The offset difference between the phases is budgeted at 3 mV (3 sigma), by device area.
        A project row holds the imbalance to 15% in the mismatch run.
-     - The project rows ``balance_mismatch`` (no converter run finishes yet) and
-       ``comparator_offset_sigma`` (1.03 mV against 0.7 mV), both in ``signoff/pending``.
+     - The project row ``balance_mismatch`` (0.6 to 13.6% over six samples at tt, met) and
+       ``comparator_offset_sigma`` (1.03 mV against 0.7 mV, in ``signoff/pending``).
    * - R14
      - The output leads the soft start by 35 to 40 mV and overshoots by 3.4% at typical.
      - serious
@@ -109,9 +112,11 @@ row says so, and the part stands in ``signoff/pending``.
    * - R15
      - The first cut's converter run cost 14 CPU-minutes for 0.8 us, and its post script 3 more.
      - serious
-     - Operating-point start, 0.35 us simulated, only the window stored, reltol = 1e-3, lean
-       controller cells, and a post script linear in the table's length.
-     - Run times printed by ``.ci/run``.
+     - Operating-point start with the slow states held by ``.ic`` (the ramp generator's valley
+       shunt and filtered mean among them), 0.3 us simulated, only the window stored, reltol =
+       1e-3, lean controller cells, and a post script linear in the table's length.
+     - Run times printed by ``.ci/run``. A converter run at tt cost 4.9 CPU-minutes for 0.35 us
+       on one thread before the run was shortened to 0.3 us.
 
 Cases of the second review
 --------------------------

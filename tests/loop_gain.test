@@ -45,9 +45,10 @@ test loop-known {a 1/f loop with 30 degrees of extra lag reads 60 degrees at 9 M
     list [near [dict get $f phase_margin_deg] 60 0.5] [near [dict get $f crossover_mhz] 9 0.05]
 } -result {1 1}
 
-test loop-gain-scale {twice the gain moves the crossover to 18 MHz} -body {
-    near [dict get [loop_gain::figures [loop_case crossover 18e6]] crossover_mhz] 18 0.1
-} -result 1
+test loop-gain-scale {twice the gain moves the crossover from 8 to 16 MHz} -body {
+    list [near [dict get [loop_gain::figures [loop_case crossover 8e6]] crossover_mhz] 8 0.1] \
+        [near [dict get [loop_gain::figures [loop_case crossover 16e6]] crossover_mhz] 16 0.1]
+} -result {1 1}
 
 test loop-lag {more lag reads less margin} -body {
     near [dict get [loop_gain::figures [loop_case lag 60]] phase_margin_deg] 30 0.5

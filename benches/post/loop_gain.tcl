@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval loop_gain {
-    variable tones {4e6 6e6 8e6 10e6 14e6 20e6}
+    variable tones {6e6 10e6 14e6 18e6}
     variable window 500e-9
     variable pi 3.141592653589793
 }

@@ -33,15 +33,31 @@ the bias, ramps the DAC code as a soft start and back down at power-down.
 
 ## Status
 
-The blocks work on their own at every corner, and the closed loop switches with both phases
-interleaved, but the converter does not regulate yet. Most closed-loop runs stop with "timestep too
-small" at a fast switch-node edge, and the few that reach their end show the loop unsettled (output
-5 to 11% high with about 100 to 165 mV of swing). doc/design_notes.rst has the details. Every
-specification row that waits for it is listed, with its reason, in signoff/pending, which CI
-prints.
+The converter regulates with both phases interleaved at every corner at code 60, 150 mA and 3.3 V,
+with the power stage's pad ESD diodes clamping the dead-time excursion of the switch nodes. Some
+runs at 3.6 V, and most at ff_hot, still stop with "timestep too small" at a switch-node edge, and
+the start-up run does not finish within its 25 CPU-minutes. Every specification row not met, and
+every part not built yet, is listed with its reason in signoff/pending, which CI prints;
+doc/design_notes.rst has the design failures met on the way.
+
+Figures below are schematic simulations. The converter, load-step and loop-gain figures come from
+`signoff sim signoff/norphase.toml BENCH --corner CORNER --samples 0` runs of this tree (with the
+mismatch samples at tt from the same command without `--samples 0`); the others from `signoff run`
+on the blocks as they stand (the shutdown figure checked again with `signoff sim` at ff_hot after
+the pad diodes were added).
 
 | figure | result | run |
 |---|---|---|
+| output error, code 60, 150 mA, 3.3 V | +0.7% at tt; -0.6 to +2.0% over the corners (limit 2.5%), schematic | `signoff sim`, bench converter, each corner |
+| phase imbalance, same point | 1.8% at tt; 1.6 to 3.5% over the corners (limit 15%), schematic | `signoff sim`, bench converter, each corner |
+| phase imbalance over 6 mismatch samples at tt | 0.6 to 13.6% (project row, limit 15%), schematic | `signoff sim`, bench converter, tt |
+| efficiency, same point | 65.6% at tt; 62.6 to 66.7% over the corners (limit 60%, stretch 72%), schematic | `signoff sim`, bench converter, each corner |
+| phase shift | 179.7 degrees at tt, schematic | `signoff sim`, bench converter, tt |
+| low-side conduction below ground per edge | about 220 ps at tt, clamped near -1.1 V by the pad diodes, schematic | `signoff sim`, bench converter, tt |
+| controller current from VDDC, code 60, 75 mA | 702 uA at tt (limit 900 uA), schematic | `signoff sim`, bench converter, tt |
+| output error over 18 mismatch samples at 75 mA | +0.20 to +1.27% at tt, codes 45, 53 and 60 (limit 2.5%), schematic | `signoff sim`, bench converter, tt |
+| undershoot, 75 to 150 mA in 5 ns | 104 mV at tt, 148 mV at ss_cold, 184 mV at ss_hot (limit 150 mV); the ff_hot run stops, schematic | `signoff sim`, bench load_step, each corner |
+| loop phase margin by injection | 42.2 degrees at tt, 45.7 at ss_cold, 12.5 at ss_hot (limit 45); the ff_hot run stops, and the readings at 14 MHz put the measurement in doubt, schematic | `signoff sim`, bench loop_gain, each corner |
 | shutdown current from VIN | 0.17 uA at ff_hot (limit 3 uA), schematic | `signoff run`, bench shutdown |
 | error amplifier phase margin in its type-III network, loaded by both comparators | 53.6 to 54.8 degrees over the corners, schematic | `signoff run`, bench error_amp_ac |
 | bias start-up | 132 ns worst (limit 200 ns), schematic | `signoff run`, bench bias_start |
@@ -49,9 +65,7 @@ prints.
 | POWER_OK hold after a 5 ns dip | 55 to 87 ns, schematic | `signoff run`, bench level_shift |
 | VIN undervoltage threshold | 2.63 to 2.67 V falling, 2.79 to 2.82 V rising, schematic | `signoff run`, bench level_shift |
 | PWM comparator delay, 10 mV overdrive | 2.70 ns at tt (plan 1 ns, unmet), schematic | `signoff run`, bench pwm_comparator |
-| phase shift and imbalance in the closed loop | 179.2 to 179.7 degrees, 0.4 to 2.4% in the 5 runs that finish (loop not settled), schematic | `signoff run`, bench converter |
-| controller current from VDDC | 690 to 710 uA at tt in those runs (limit 900 uA), schematic | `signoff run`, bench converter |
-| efficiency, regulation, ripple, accuracy, start-up, undershoot, loop margin | not measured: no run at the rows' conditions finishes | `signoff run`, benches converter, startup, load_step, loop_gain |
+| start-up time and overshoot | not measured: the run does not finish within 25 CPU-minutes | `signoff run`, bench startup |
 | sequencer self-checking bench and reset test | 0 failures, 0 unknown outputs | `signoff run`, benches sequencer and sequencer_reset |
 
 ## Use
