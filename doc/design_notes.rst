@@ -247,4 +247,5 @@ What is left open:
   against single-tone runs before the compensation is changed.
 - The load step from 75 to 150 mA undershoots by 104 mV at tt and 184 mV at ss_hot (limit
   150 mV); the run's first 100 ns are not fully settled either.
-- The start-up run does not finish within 25 CPU-minutes.
+- The start-up run does not finish within 25 CPU-minutes at tt, ss_hot and ff_hot, and at ss_cold
+  it stops at its first time point, named at a pad diode, like the tt run at code 53.

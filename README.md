@@ -65,7 +65,7 @@ the pad diodes were added).
 | POWER_OK hold after a 5 ns dip | 55 to 87 ns, schematic | `signoff run`, bench level_shift |
 | VIN undervoltage threshold | 2.63 to 2.67 V falling, 2.79 to 2.82 V rising, schematic | `signoff run`, bench level_shift |
 | PWM comparator delay, 10 mV overdrive | 2.70 ns at tt (plan 1 ns, unmet), schematic | `signoff run`, bench pwm_comparator |
-| start-up time and overshoot | not measured: the run does not finish within 25 CPU-minutes | `signoff run`, bench startup |
+| start-up time and overshoot | not measured: the run does not finish within 25 CPU-minutes (at ss_cold it stops at its first time point) | `signoff run`, bench startup |
 | sequencer self-checking bench and reset test | 0 failures, 0 unknown outputs | `signoff run`, benches sequencer and sequencer_reset |
 
 ## Use
