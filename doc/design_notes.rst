@@ -223,6 +223,19 @@ efficiency figures of these runs (45 to 79%) are not steady-state figures. A lim
 voltage loop, fed by the comparators' kick on COMP at each ramp reset, was the first suspect; the
 cause was the ramp generator's start state, described above.
 
+The loop-gain tones read each other
+-----------------------------------
+
+The first loop-gain run that finished (tt, before the ramp mean's ``.ic``) injected six tones at
+4, 6, 8, 10, 14 and 20 MHz and read a loop gain that was not monotonic: |T| 0.86 at 4 MHz and 1.49
+at 6 MHz, and phases of +156 degrees at 4 MHz and +37 degrees at 14 MHz. On a 2 MHz grid the sum
+or difference of two tones lands on a third (10 - 6 = 4, 4 + 10 = 14, 6 + 14 = 20), so the
+modulator's second-order products were read as loop response, and the 25 mV drift of that run
+leaked into the lowest tone. The tones are now 6, 10, 14 and 18 MHz, odd multiples of 2 MHz, whose
+sums and differences are even multiples and miss every tone. Third-order products (2 x 10 - 6 =
+14) still land on tones, and the 14 MHz readings of the sign-off run still sit far from their
+neighbours, so the measurement is kept in ``signoff/pending`` as in doubt.
+
 The converter with the clamps and the start state
 -------------------------------------------------
 
