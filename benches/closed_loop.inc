@@ -1,32 +1,14 @@
 * Closed-loop converter at one operating point
-* The deck that includes this file ties the sense node to vout and loads vout.
-
-.include benches/supplies.inc
+* The deck that includes this file brings the supplies, drives the sequencer pins, ties the sense
+* node to vout and loads vout.
 
 .param vout0 = {0.02 * code}
 
-* sequencer outputs, held at the code
-vbias biassrc 0 {vdd}
-rbias biassrc bias_en 1k
-vdrv drvsrc 0 {vdd}
-rdrv drvsrc drv_en 1k
-vb5 b5s 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
-vb4 b4s 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-vb3 b3s 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vb2 b2s 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vb1 b1s 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vb0 b0s 0 {vdd * (code - 2 * floor(code / 2))}
-rb5 b5s b5 1k
-rb4 b4s b4 1k
-rb3 b3s b3 1k
-rb2 b2s b2 1k
-rb1 b1s b1 1k
-rb0 b0s b0 1k
-
 xdut vin vddc 0 sw1 sw2 sense vref clk bias_en drv_en b5 b4 b3 b2 b1 b0 power_ok norphase
 
-* coupled pair and output capacitor
+* coupled pair, output capacitor and switch-node pads
 xpair sw1 sw2 vout 0 coupled_pair
+xpads vin sw1 sw2 0 switch_pads
 
 * conditions for the post scripts
 vp_code p_code 0 {code}
@@ -34,28 +16,39 @@ vp_vin p_vin 0 {vin}
 vp_vdd p_vdd 0 {vdd}
 vp_vref p_vref 0 0.64
 
-* initial state from the operating point's parameters
-* The run starts from its operating point with the slow states held at their expected values,
-* 0.2 ns before the clock edge of phase 2 with phase 1 in its on time: the output and sense node
-* at the target, each winding at half the load (set through the switch nodes), COMP where the
-* ramps give the duty, the error amplifier's inner nodes and type-III capacitors at the same
-* level, the ramp integrator, the valley shunt and the clock-good timer and counter settled, ramp 2
-* at its peak, phase 1's comparator armed and phase 2's done. The integrator's level is the one the
-* converter settles to at tt (0.47 V, lower than in the ramp generator's own bench, whose fixed
-* 0.3 pF loads stand in for the comparators), with the ramp bench's spread over the corners. The
-* filtered ramp mean and the valley shunt start where a 0.7 us run at tt settles (0.534 V and
-* 0.280 V); a start 7 mV off in the mean gave a 25 mV drift through the measurement window.
+* initial state from the settled table
+* The run starts from its operating point with the slow states held at the values that a long run
+* at the same corner settles to (benches/settled.inc, written by make settled), 0.2 ns before the
+* clock edge of phase 2 with phase 1 in its on time. The table holds code 60, 150 mA and each
+* corner's own input. Other points move COMP by 0.15 V per volt of output and drop, and the ramp
+* generator's states by their measured slopes in VIN. The deck picks the corner from VDDC and,
+* through hot, from the bench temperature, which it reads in its control block.
+.param hot = 0
+.include benches/settled.inc
+.param w_tt = {vdd >= 1.14 && vdd <= 1.26 ? 1 : 0}
+.param w_ss_cold = {vdd < 1.14 && hot < 0.5 ? 1 : 0}
+.param w_ss_hot = {vdd < 1.14 && hot >= 0.5 ? 1 : 0}
+.param w_ff_hot = {vdd > 1.26 ? 1 : 0}
+.param table_vin = {w_tt * vin_tt + w_ss_cold * vin_ss_cold + w_ss_hot * vin_ss_hot + w_ff_hot * vin_ff_hot}
+.param table_comp = {w_tt * comp_tt + w_ss_cold * comp_ss_cold + w_ss_hot * comp_ss_hot + w_ff_hot * comp_ff_hot}
+.param table_y = {w_tt * y_tt + w_ss_cold * y_ss_cold + w_ss_hot * y_ss_hot + w_ff_hot * y_ff_hot}
+.param table_integrator = {w_tt * integrator_tt + w_ss_cold * integrator_ss_cold + w_ss_hot * integrator_ss_hot + w_ff_hot * integrator_ff_hot}
+.param table_fm = {w_tt * filtered_mean_tt + w_ss_cold * filtered_mean_ss_cold + w_ss_hot * filtered_mean_ss_hot + w_ff_hot * filtered_mean_ff_hot}
+.param table_valley = {w_tt * valley_tt + w_ss_cold * valley_ss_cold + w_ss_hot * valley_ss_hot + w_ff_hot * valley_ff_hot}
+.param table_vg = {w_tt * shunt_gate_tt + w_ss_cold * shunt_gate_ss_cold + w_ss_hot * shunt_gate_ss_hot + w_ff_hot * shunt_gate_ff_hot}
+
 .param ishare = {iload_ma * 0.5m}
 .param vsw0 = {vout0 + ishare * 0.785}
-.param comp0 = {0.30 + 0.15 * (vout0 + ishare * 1.6)}
+.param comp0 = {table_comp + 0.15 * (vout0 - 1.2 + (ishare - 0.075) * 2.6)}
 .param ramp0 = {0.30 + 0.15 * vin * 0.35}
-.param fm0 = {(0.15 * vin + 0.558) / 2 + 0.008 + 0.2 * (vdd - 1.2)}
-.param integrator0 = {0.47 + 0.1 * (vin - 3.3) - 0.6 * (vdd - 1.2)}
+.param fm0 = {table_fm + 0.075 * (vin - table_vin)}
+.param integrator0 = {table_integrator + 0.1 * (vin - table_vin)}
 .ic v(vout)={vout0} v(sense)={vout0} v(sw1)={vsw0} v(sw2)={vsw0}
-.ic v(xdut.comp)={comp0} v(xdut.xea.out)={comp0} v(xdut.xea.n1)={comp0} v(xdut.xea.y)={vdd - 0.56}
+.ic v(xdut.comp)={comp0} v(xdut.xea.out)={comp0} v(xdut.xea.n1)={comp0} v(xdut.xea.y)={table_y}
 .ic v(xdut.xea.fb)={vout0 / 2} v(xdut.xea.n3)={vout0}
 .ic v(xdut.xramp.ao)={integrator0} v(xdut.xramp.aop)={integrator0} v(xdut.xramp.gc)={vdd} v(xdut.xramp.miss_c)=0
 .ic v(xdut.xramp.fm)={fm0} v(xdut.xramp.hv)=0.30
-.ic v(xdut.xramp.valley)=0.28 v(xdut.xramp.vg)={0.29 - 0.5 * (vdd - 1.2)} v(xdut.ramp2)={0.30 + 0.15 * vin}
+.ic v(xdut.xramp.valley)={table_valley} v(xdut.xramp.vg)={table_vg} v(xdut.ramp2)={0.30 + 0.15 * vin}
 .ic v(xdut.ramp1)={ramp0} v(xdut.xcmp1.a)={vdd} v(xdut.xcmp1.ab)=0 v(xdut.xcmp1.dn)=0 v(xdut.xcmp1.dnb)={vdd}
 .ic v(xdut.xcmp2.a)={vdd} v(xdut.xcmp2.ab)=0 v(xdut.xcmp2.dn)={vdd} v(xdut.xcmp2.dnb)=0
+.ic v(xdut.xls.uvok)={vdd} v(xdut.xls.uvbad)=0 v(xdut.xls.hold)={vdd} v(power_ok)={vdd}

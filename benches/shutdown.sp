@@ -16,8 +16,9 @@ rb0 b0 0 1k
 
 xdut vin vddc 0 sw1 sw2 vout vref clk bias_en drv_en b5 b4 b3 b2 b1 b0 power_ok norphase
 
-* discharged output with a light load
+* switch-node pads, discharged output with a light load
 xpair sw1 sw2 vout 0 coupled_pair
+xpads vin sw1 sw2 0 switch_pads
 rload vout 0 1k
 .ic v(vout)=0 v(vin)={vin} v(vddc)={vdd}
 

@@ -29,8 +29,9 @@ rb0 b0s b0 1k
 
 xdut vin vddc 0 sw1 sw2 vout vref clk bias_en drv_en b5 b4 b3 b2 b1 b0 power_ok norphase
 
-* coupled pair, output capacitor and the 8 ohm load
+* coupled pair, output capacitor, switch-node pads and the 8 ohm load
 xpair sw1 sw2 vout 0 coupled_pair
+xpads vin sw1 sw2 0 switch_pads
 rload vout 0 8
 
 * target level for the post script
@@ -38,7 +39,7 @@ vp_target p_target 0 {target}
 
 .control
 save v(vout) v(ensrc) v(p_target) l.xpair.l1#branch l.xpair.l2#branch
-tran 0.2n 2.4u
+tran 0.2n 2.2u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vout) v(ensrc) v(p_target) l.xpair.l1#branch l.xpair.l2#branch

@@ -87,12 +87,17 @@ xdiv_bot1 fb dbot GND rhigh w=2u l=14.3u b=0
 xdiv_bot2 dbot GND GND rhigh w=2u l=14.3u b=0
 
 * Type-III network
-* R3 33k and C3 0.12 pF, C1 5.3 pF with R2 2.2k, C2 0.7 pF: zeros at 13 and 25 MHz, poles at 40 and 100 MHz.
-xr3 VOUT n3 GND rhigh w=1u l=22.2u b=0
-xc3 n3 fb cap_cmim w=9u l=9u
-xc1 fb n1 cap_cmim w=59.4u l=59.4u
-xr2 n1 COMP GND rhigh w=1u l=1.37u b=0
-xc2 fb COMP cap_cmim w=21.6u l=21.6u
+* The stage and its ZVS timing act as about 4 ohm in series with the 20 nF at tt, so from COMP the
+* output falls as about 12 MHz / f through 6 to 24 MHz. Above 2.5 MHz the input branch R3 C3 takes
+* over from the rhigh divider, so the flat gain R2 / (R1 || R3) of about 0.8 is a ratio of rppd to
+* rppd and moves by under 10% over the corners, for a crossover near 12 MHz at tt. The low impedance
+* at fb also keeps the input pairs' 1.8 pF there from peaking the gain. C1 puts the integrator's zero
+* at 4 MHz and C2 the pole at 150 MHz, which leaves about 0.1 of the 200 MHz ripple at COMP.
+xr3 VOUT n3 GND rppd w=1u l=15.3u b=0                    $ 4 kohm
+xc3 n3 fb cap_cmim w=81.2u l=81.2u                       $ 10 pF, zero at 0.64 MHz with R1
+xc1 fb n1 cap_cmim w=96.1u l=96.1u                       $ 14 pF
+xr2 n1 COMP GND rppd w=1u l=10.2u b=0                    $ 2.7 kohm
+xc2 fb COMP cap_cmim w=16.2u l=16.2u                     $ 0.4 pF
 cwire_fb fb GND 15f
 cwire_comp COMP GND 20f
 

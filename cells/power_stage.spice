@@ -19,11 +19,12 @@ xnh2 nh1 ENH GND GND sg13_hv_nmos w=4u l=0.6u ng=1
 xph5 hd4 hd1 VIN VIN sg13_hv_pmos w=24u l=0.5u ng=6
 xnh5 hd4 hd1 GND GND sg13_hv_nmos w=12u l=0.6u ng=3
 
-* Time out the high side hold after about 1 ns
-xrh1 hd1 ht GND rhigh w=0.5u l=2u b=0                     $ 4 squares, about 5.4 kohm
-xch1 ht GND cap_cmim w=4u l=4u                            $ 24 fF
-xph6 hto ht VIN VIN sg13_hv_pmos w=8u l=0.5u ng=2
-xnh6 hto ht GND GND sg13_hv_nmos w=4u l=0.6u ng=1
+* Time out the high side hold about 1 ns after the command
+xph6 ht hd4 VIN VIN sg13_hv_pmos w=8u l=0.5u ng=2        $ resets the timer within the off time
+xnh6 ht hd4 GND GND sg13_hv_nmos w=1u l=0.6u ng=1        $ one narrow finger discharges the timer slowly
+xch1 ht GND cap_cmim w=9u l=9u                            $ 120 fF, about 1 ns to the inverter threshold
+xph10 hto ht VIN VIN sg13_hv_pmos w=8u l=0.5u ng=2
+xnh10 hto ht GND GND sg13_hv_nmos w=4u l=0.6u ng=1
 
 * High side predriver, turn-on late and turn-off prompt
 xph7 x p VIN VIN sg13_hv_pmos w=30u l=0.5u ng=6
@@ -47,9 +48,10 @@ xnl2 nl1 ENH GND GND sg13_hv_nmos w=4u l=0.6u ng=1
 xpl5 ld4 ld1 VIN VIN sg13_hv_pmos w=32u l=0.5u ng=8
 xnl5 ld4 ld1 GND GND sg13_hv_nmos w=16u l=0.6u ng=4
 
-* Time out the low side hold after about 1 ns
-xrl1 ld1 lt GND rhigh w=0.5u l=2u b=0
-xcl1 lt GND cap_cmim w=4u l=4u
+* Time out the low side hold about 1 ns after the command
+xpl10 lt ld4 VIN VIN sg13_hv_pmos w=8u l=0.5u ng=2       $ resets the timer within the off time
+xnl10 lt ld4 GND GND sg13_hv_nmos w=1u l=0.6u ng=1       $ one narrow finger discharges the timer slowly
+xcl1 lt GND cap_cmim w=9u l=9u                            $ 120 fF, about 1 ns to the inverter threshold
 xpl6 lt2 lt VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1
 xnl6 lt2 lt GND GND sg13_hv_nmos w=2u l=0.6u ng=1
 xpl7 lton lt2 VIN VIN sg13_hv_pmos w=8u l=0.5u ng=2
@@ -62,36 +64,17 @@ xnl8 e pl ne GND sg13_hv_nmos w=80u l=0.6u ng=16
 xnl9 ne ld4 GND GND sg13_hv_nmos w=80u l=0.6u ng=16
 
 * Low side gate, pull-up held until the switch node falls
-xpf1 pg SW VIN VIN sg13_hv_pmos w=400u l=0.5u ng=80     $ hold, gated by the switch node itself
-xpf2 pg lton VIN VIN sg13_hv_pmos w=100u l=0.5u ng=20   $ timeout path may be slow
-xpf3 gn e pg VIN sg13_hv_pmos w=300u l=0.5u ng=60
+* The node-gated devices sit next to the gate, so the node between the two pull-up devices
+* can only reach the gate once the node has fallen, never while the high side is on.
+xpf3 pg e VIN VIN sg13_hv_pmos w=300u l=0.5u ng=60
+xpf1 gn SW pg VIN sg13_hv_pmos w=400u l=0.5u ng=80      $ hold, its gate charge comes from the winding
+xpf2 gn lton pg VIN sg13_hv_pmos w=100u l=0.5u ng=20    $ timeout path may be slow
+xnf2 gn SW GND GND sg13_hv_nmos w=40u l=0.6u ng=8       $ keeps the gate low while the node is high
 xnf1 gn e GND GND sg13_hv_nmos w=150u l=0.6u ng=30      $ turns the switch off, ungated
 
 * Switches
 xmp SW gp VIN VIN sg13_hv_pmos w=2500u l=0.4u ng=500    $ 1.9 ohm, below rated length for conduction loss
 xmn SW gn GND GND sg13_hv_nmos w=1400u l=0.45u ng=280   $ 1.0 ohm, below rated length
-
-* Pad ESD diodes, four of the kit's 4 kV pairs
-* The switch node leaves the chip here, so it needs its pad clamps. They also clamp the dead-time
-* excursion: without them the low side's reverse channel conduction takes the node to -2.6 V at
-* 0.2 A, with them it stops near -1.2 V at 0.45 A, which saves 1.4 points of efficiency at 150 mA.
-xesdn1 VIN SW GND diodevss_4kv
-xesdn2 VIN SW GND diodevss_4kv
-xesdn3 VIN SW GND diodevss_4kv
-xesdn4 VIN SW GND diodevss_4kv
-xesdp1 VIN SW GND diodevdd_4kv
-xesdp2 VIN SW GND diodevdd_4kv
-xesdp3 VIN SW GND diodevdd_4kv
-xesdp4 VIN SW GND diodevdd_4kv
-
-* Wire loads
-cw1 SW GND 300f
-cw2 gp GND 200f
-cw3 gn GND 150f
-cw4 dh GND 40f
-cw5 e GND 40f
-cw6 ng GND 30f
-cw7 pg GND 30f
 .ends power_stage_phase
 
 * Two phases, identical and mirrored

@@ -262,3 +262,202 @@ What is left open:
   150 mV); the run's first 100 ns are not fully settled either.
 - The start-up run does not finish within 25 CPU-minutes at tt, ss_hot and ff_hot, and at ss_cold
   it stops at its first time point, named at a pad diode, like the tt run at code 53.
+
+The pad clamps leave the stage
+------------------------------
+
+The switch pins' pads and their ESD clamps belong to the pad ring, and Magic cannot extract the
+kit's ESD devices for LVS, so the four pairs on each switch node moved from the power stage cell
+into the bench network (``switch_pads`` in ``benches/network.inc``). Every bench that switches the
+stage instantiates them next to the coupled pair, so the switch nodes are clamped as before. The
+open-loop stage bench connects them ahead of its current meter, so its input power is the stage's
+own; the shutdown bench still counts their leakage (0.16 uA at ff_hot and 3.6 V).
+
+The hold timeouts were 0.15 to 0.35 ns
+--------------------------------------
+
+Each timeout was an rhigh of about 5.4 kohm into 24 fF, 0.15 ns by its RC and about 0.35 ns with
+the inverter's gate, so the switch-node hold let go almost at once. The rhigh's body sat at ground
+while its ends saw VIN, beyond what the simulator accepts for it. Each timeout is now a MOS timer
+with no resistor: a single 1 um hv NMOS finger discharges a 120 fF MIM capacitor, which an 8 um
+PMOS resets within the off time. In a forced hard-switched run (``benches/blocks/power_stage_hard.sp``,
+600 mA, both winding valleys positive, so no node swings by itself before the high side turns on)
+the timer takes 1.14 ns at tt and 1.66 ns at ss_hot, the high-side gate turns on 1.88 ns (tt) after
+its phase command with the node still at -0.93 V, so it is the timeout that releases it. The real
+1 ns timeout raised the high side's diode time from 0 to about 44 ps per edge at tt (87 ps at
+ss_hot), because the old short timeout had been turning the high side on ahead of its own delay
+chain.
+
+The low side still turns on about 200 ps late
+---------------------------------------------
+
+The review asked for the low side to turn on from its node's fall, so that its reverse conduction
+drops under about 100 ps per edge. Five circuits were tried in the open-loop stage bench
+(``benches/blocks/power_stage.sp``, 3.3 V, 150 mA, duty found for 1.2 V), against 218 ps (tt) and
+319 ps (ss_hot) before:
+
+1. The low-side command taken early (from the phase command and ENH), with the stack reordered and
+   a keeper: 150 ps at tt and 216 ps at ss_hot, 64.63% and 61.53%, but the ff_hot run stops with
+   "timestep too small" at the first node fall. A faster NAND in the delay chain (158 ps, 65.34%
+   at tt) stopped at ff_hot too. Not kept.
+2. A predriver grounded on the switch node, so that its output follows the node down: 103 to
+   125 ps at tt, but 10 to 14 mW more drive for about 3 mW of diode loss saved, and runs at
+   ss_hot stopped. A coupling capacitor from the node to the predriver gained about 10 ps. Not
+   kept: charging the 1400 um gate in about 50 ps costs more than the conduction it saves.
+3. A larger node-gated stack (600 and 800 um, a larger driver for it): 110 ps, with about 5 mW
+   more drive and less efficiency. A 1200 um node-gated PMOS stopped the run at 41 ns. Not kept.
+4. The node sense on the high side as well, with an early turn-off command: 62 mW of drive, 54%
+   efficiency, and the ss_hot run stopped. Not kept.
+5. A stronger high-side turn-off (800 um pull-up): overlap from 16.4 to 14.3 mW, drive 3.6 mW
+   more, 64.15%. Not kept.
+
+The kept change reorders the low-side pull-up so that the node-gated devices sit next to the gate,
+which stops the floating node between the two series devices from sharing its charge into the
+gate while the high side is on, and adds a 40 um keeper gated by the node. With it the low side is
+below -0.3 V for 205 ps per edge at tt, 303 ps at ss_hot and 242 ps at ff_hot (3.3 V), the stage
+reaches 64.86%, 61.83% and 64.23%, and the converter run at tt, code 45 and 3.6 V, which stopped
+at 207 ns before, now finishes. The row stays in ``signoff/pending`` with these attempts.
+
+Loss split of the open-loop stage (3.3 V, 150 mA, schematic, ``signoff sim benches/blocks.toml
+power_stage --at losses=1``):
+
+==========================  ======  ======  ======
+loss (mW)                   tt      ss_hot  ff_hot
+==========================  ======  ======  ======
+drive                       36.2    34.5    38.3
+switch conduction           24.5    34.9    22.9
+windings                    15.8    15.2    16.0
+body diodes (beyond rail)   6.3     8.2     7.0
+overlap and the rest        14.0    17.4    15.3
+source resistance           0.7     0.8     0.7
+total                       97.5    111.0   100.2
+efficiency                  64.86%  61.83%  64.23%
+==========================  ======  ======  ======
+
+With the switches at their rated lengths (PMOS 0.5 um, NMOS 0.6 um, same widths) the stage gave
+58.94% at ss_hot against 61.83%, so the shorter lengths stay. The peak VIN to switch node is 4.33 V
+at tt (4.26 V at ss_hot), the peak high-side gate to switch node 4.03 V and the low-side gate to
+switch node 3.60 to 3.76 V, all above the 3.3 V rating of the hv devices, which the datasheet states.
+
+The comparator stays at 2.7 ns
+------------------------------
+
+A comparator that stores its offset during SET was tried: a small input pair, switches that feed
+COMP to both inputs during SET, coupling capacitors, and a second stage whose gates are tied to
+their drains during SET. It reached 1.61 ns at tt and 1.36 ns at ff_hot and cut the kick on COMP
+from 14.8 to 1.4 mV, but it gave no trip at ss_cold and ss_hot in the slow-ramp and maximum-duty
+tests, and its offset over six samples at tt grew to 1.70 mV (1 sigma). The 0.8 ns SET pulse is
+too short for the first stage to settle from saturation (about 0.3 ns time constant), so the
+stored error depends on the last state, and zeroing for longer delayed the arming and cut the duty
+to 32 to 35%. Single-ended PMOS gain stages saturated on the switches' release charge, and a NAND
+trip gate added 6.5 mV of systematic offset. That design was not kept, and the loop is compensated
+with the comparator's measured delay in its phase budget instead.
+
+A wider, shorter input pair was tried next: 120 um by 1 um (120 um2 each) against 30 um by 2 um.
+In weak inversion it lifts the first stage's gain from about 3 to 4.6, which divides the small
+second pair's offset by more. On the comparator bench it gave 0.571 mV (1 sigma) over the six
+samples at tt against 1.03 mV, a kick on COMP of 8.4 mV against 14.8 mV, and delays of 2.53 ns
+(tt) to 3.46 ns (ss_hot), each a little faster than before, at 136 uA. A DC copy of the bench gave
+about 0.74 mV over 20 seeds, so the pass on the six fixed samples had little margin. In the closed
+loop at tt, however, it raised the gain from COMP to the output at 6 MHz from 1.96 to 2.87, which
+put the crossover at 16.5 MHz and the margin at 31 degrees, against 12.0 MHz and 57.6 degrees with
+the first pair in the same network (``loop_gain`` at tt, code 60, 150 mA). It was not kept, and the
+offset row stays in ``signoff/pending``. Larger second and third pairs, longer input pairs, higher
+loads without cascodes and a still wider pair were each slower by 0.1 to 1.8 ns for little offset
+gained.
+
+The extracted stage costs six times its schematic
+--------------------------------------------------
+
+Magic extracts every finger of the stage as a device of its own, 2794 of them against 98 in the
+schematic, and the first closed-loop run on that netlist had not finished its first 550 ns after
+ten minutes, where the schematic needs about eight. ``layout/merge_fingers.tcl`` merges fingers
+with the same gate, bulk, model and length whose drain and source join the same two nets into one
+device with the widths, junction areas and perimeters added and the finger count as ng, and copies
+every parasitic capacitor unchanged. ``make extract`` writes it, and both configurations simulate
+it through their ``extracted`` key, which signoff checks against the schematic and against Magic's
+capacitance (pex passes). On it the open-loop stage gives 65.10% at tt against 64.98% on the
+schematic. Magic extracts capacitance only here, so the wiring's resistance is not in these figures.
+
+The loop-gain run failed its operating point
+--------------------------------------------
+
+After the changes above the loop-gain deck at tt failed its operating point (gmin and source
+stepping failed, with a singular matrix at a node of the VIN undervoltage reference), while the
+converter deck at the same point passed. The undervoltage comparator's hysteresis switch and the
+POWER_OK hold form a latch that the operating point may settle either way. The closed-loop decks
+now hold the detector's outputs, the hold node and POWER_OK at their running state by ``.ic``.
+
+The loop was slower than the plan
+---------------------------------
+
+The loop-gain bench now runs its deck twice, without and with the tones, and subtracts the two
+point by point before taking the Fourier terms (tones at 6, 14, 24 and 40 MHz, which no sum,
+difference or third-order product of two or three of them reaches). On the first cut's network
+it read |T| of 0.49 at 6 MHz at tt and 0.42 at ss_hot, so the crossover lay below 6 MHz at both,
+where the earlier single-run reading had put it near 6 MHz at ss_hot and higher at tt: the drift
+had pulled every reading toward 0 dB. An AC run of the error amplifier in its network at the same
+tones (0.242 at 6 MHz at tt) divides out to the power stage's transfer from COMP to the output:
+2.0, 1.0, 0.47 and 0.20 at the four tones, with phases of -64, -113, -133 and -185 degrees. The plan
+assumed 6.7 through the coupled pair's overdamped resonance, which puts 5.3 at 6 MHz. The stage
+behaves as about 4 ohm in series with the 20 nF instead of 1 ohm, because the ZVS timing makes the
+duty depend on the winding current (a smaller valley current swings the node later), which damps
+the output like a series resistance. From COMP the output then falls as about 12 MHz / f across
+the tones, with about 4 ns of delay in all.
+
+A first redesign on the plan's model (R2 16 kohm and R3 40 kohm in rppd, C1 4 pF, C2 0.1 pF,
+C3 0.2 pF) read 48.6 degrees at 13.6 MHz at tt. Its gain rose to 1.35 at 24 MHz, because the input
+pairs put about 1.8 pF on the summing node, which at the network's impedance there peaked the
+amplifier's response, and R2 over the rhigh divider moved the gain by 0.82 to 1.38 over the
+corners, which put ff_hot near 16 MHz and under 30 degrees by the fitted model. Its ff_hot settling
+run still drifted 1.6 mV over its last 100 ns.
+
+The network now takes its mid-band gain from R2 over R3 in parallel with the divider. R3 is
+4 kohm of rppd in series with 10 pF, so above about 2.5 MHz the input resistance is set by rppd,
+and the gain R2 / (R1 || R3) with R2 2.7 kohm is about 0.8 at every corner (0.97 to 1.08 of tt by
+the corner resistances). C1 of 14 pF puts the integrator's zero at 4 MHz, and C2 of 0.4 pF the pole
+near 150 MHz. The summing node's impedance is four times lower, so its capacitance no longer peaks
+the gain. The amplifier's own phase margin in the network is 51.7 to 57.0 degrees over the corners
+(53.6 to 54.8 before), and the planted Miller-capacitor fault still takes it to 23.8 degrees.
+
+With this network and the first comparator the loop reads 57.6 degrees at 12.0 MHz at tt. At
+ss_hot it reads |T| of 0.76 at 6 MHz, so the crossover lies near 4.5 MHz, below the tones, and the
+bench fails there by design rather than extrapolate. The gain from COMP to the output at 6 MHz is
+about 0.9 at ss_hot against 2.0 at tt, where the first-cut stage gave 1.97 at ss_hot. The power
+stage's real 1 ns timeout (1.66 ns at ss_hot) makes the duty depend more on the winding current at
+the slow corner, which acts as a larger series resistance and lowers the stage's gain. A network
+with enough gain for 8 MHz at ss_hot would put tt near 16 MHz with about 30 degrees, so the
+slow-corner crossover stays in ``signoff/pending``: the stage's timing has to be made less
+dependent on the current first. The 10 pF input branch also leaves a pole-zero pair near 0.6 and
+3 MHz, whose slow tail showed in the settling runs (1.2 mV over the last 100 ns of 1 us at
+ss_hot).
+
+The start state follows each corner
+-----------------------------------
+
+The closed-loop decks held the slow states at values read at tt, so at the other corners the loop
+spent the measurement window moving towards its own state. The decks now read the bench
+temperature in their control block (``@rref[temp]``), pick their corner's entry of
+``benches/settled.inc`` by VDDC and that temperature, and reset before the run. ``make settled``
+writes the table from 1 us runs of each corner's closed loop at code 60 and 150 mA
+(``benches/settle.sp``), and refuses a run still drifting more than 1 mV over its last 100 ns.
+Other points move COMP by 0.15 V per volt of output and drop, and the ramp generator's states by
+their slopes in VIN. Between the hand estimates and the runs, the ramp generator's integrator moved
+by up to 0.07 V (0.47 against 0.53 V at tt), because the wider comparator input pairs load the
+ramps more, and COMP by 60 mV at ss_hot.
+
+The first writer opened the table before it had checked the runs, so a refused run left an empty
+table, and every closed-loop deck then failed to start. It now builds the whole table first.
+
+Supply and clock faults
+-----------------------
+
+``benches/faults.inc`` holds the fault runs at 150 mA into 8 ohm, picked by the including deck's
+fault number. The regulating cases start from the closed loop's state at code 60, and until
+100 ns the sequencer's pins are held at that code while the sequencer itself runs from reset on a
+2 GHz bench clock, so that it holds code 60 and ready when it takes the pins over. Under VDDC loss
+the pins follow the dying rail, as the sequencer's logic would. At tt and 3.3 V the 3 ns dip to
+2.5 V restarted the drivers 116 ns after the dip with the code at 0, and the output peaked 0.6%
+below 1.2 V; the 1 us clock stop restarted them 46 ns after the clock returned, at code 0, with the
+output peak 0.09% above 1.2 V. The clock-stop run cost about 29 CPU-minutes, because the 20 ps step
+limit holds through the microsecond in which nothing switches.

@@ -117,6 +117,71 @@ row says so, and the part stands in ``signoff/pending``.
        1e-3, lean controller cells, and a post script linear in the table's length.
      - Run times printed by ``.ci/run``. A converter run at tt cost 4.9 CPU-minutes for 0.35 us
        on one thread before the run was shortened to 0.3 us.
+   * - R16
+     - Figures read on a moving output: at ss_hot the output's 20 ns means ran 1.213 to 1.230 V
+       through the window, and a run whose phase currents summed 6.3 mA over the load read about
+       2 points of efficiency that charged the capacitor. The ``.ic`` values came from tt.
+     - serious
+     - Each closed-loop deck starts from the settled state of its own corner, from the table
+       ``benches/settled.inc`` that ``make settled`` writes from 1 us runs; the converter and
+       load-step benches print the drift and the phase currents' sum against the load.
+     - Project rows ``drift``, ``drift_ripple``, ``drift_accuracy``, ``drift_mismatch``,
+       ``drift_accuracy_mismatch`` and ``drift_step`` (2 mV), and the ``load_error`` rows (1%),
+       at every point where a converter or load-step figure is read; tests in
+       ``tests/post.test`` and ``tests/settled.test``.
+   * - R17
+     - The loop-gain reading takes drift as loop gain and third-order products as response.
+     - serious
+     - The deck runs twice, without and with the tones, and the post script subtracts the runs
+       point by point; tones at 6, 14, 24 and 40 MHz that no product of two or three reaches; a
+       crossover outside the tones fails. A second method checks the margin (design notes).
+     - ``loop_gain`` at every corner; ``tests/loop_gain.test`` (a known 60 degrees read through
+       a 50 mV shared drift, crossovers below and above the tones fail).
+   * - R18
+     - The crossover is low and moves with rhigh and MIM; the comparator's delay costs phase.
+     - serious
+     - Measured plant (about 12 MHz / f from COMP at tt), mid-band gain set by rppd over rppd
+       in a network whose R2 and R3 are rppd, crossover near 12 MHz at tt with the comparator's
+       measured 2.7 to 3.7 ns in the phase budget. At ss the stage's gain is about half, and the
+       crossover lies near 4.5 MHz (in ``signoff/pending``). The comparator stays above its 1 ns
+       row, listed with its attempts.
+     - ``loop_stability``, ``loop_stability_low_code`` (code 45), ``loop_crossover`` (8 MHz),
+       ``undershoot`` at every corner; ``comparator_delay`` and ``comparator_ramp_delay``.
+   * - R19
+     - The low side conducts in reverse about 220 to 360 ps per edge, and Magic cannot extract
+       the pad ESD devices inside the stage.
+     - serious
+     - The pad clamps moved to the bench network as the pad ring. Five faster low-side turn-ons
+       were tried (design notes); the kept one reorders the node-gated pull-up, 205 ps at tt.
+       The block bench prints the peak VIN to switch node and gate to switch node.
+     - ``power_stage`` (its own configuration, ``stage_efficiency`` on the extraction),
+       ``converter`` efficiency at every corner on the extracted stage, ``diode_low_ps``.
+   * - R20
+     - Runs stop with "timestep too small" at 3.6 V and at ff_hot, and some fail their
+       operating point.
+     - serious
+     - The stage's turn-on (R19); the undervoltage detector's latch and POWER_OK held at their
+       running state by ``.ic``. The tt run at code 45 and 3.6 V, which stopped at 207 ns, now
+       finishes.
+     - Every converter-class bench at every corner in the sign-off run.
+   * - R21
+     - Phase balance fails 15% at about 1.8 sigma of comparator offset.
+     - serious
+     - A 120 um2 input pair in weak inversion reached 0.571 mV (1 sigma, six samples) against
+       1.03 mV, but raised the loop's gain at tt by 1.46 and its margin fell to 31 degrees, so it
+       was not kept. The balance row is judged as 3 sigma about the mean of its samples.
+     - ``balance_mismatch`` (statistic 3sigma) and ``comparator_offset_sigma``.
+   * - R22
+     - The hold timeouts were 0.15 to 0.35 ns, and their rhigh saw VIN with its body at ground.
+     - moderate
+     - A MOS timer with no resistor: one narrow hv NMOS finger discharging 120 fF, 1.14 ns at tt.
+     - ``benches/blocks/power_stage_hard.sp``, a 600 mA overload with positive valleys, where
+       the timeout releases the high side with the node still near -0.9 V.
+   * - R23
+     - The start-up run cannot finish within its CPU limit.
+     - serious
+     - The run ends at 2.2 us, and the bench has 60 minutes.
+     - ``startup`` at every corner.
 
 Cases of the second review
 --------------------------

@@ -6,65 +6,92 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches/post/loop_gain.tcl]
 set scratch [makeDirectory loop_gain_scratch]
 
-# write both sides of an injection for a loop T = (fc / f) exp(-j (90 + lag)) degrees
+# write the quiet run and the run with tones for a loop T = (fc / f) exp(-j (90 + lag)) degrees
+# Both runs carry the same drift and ripple, as two runs of one deck from one start do.
 proc loop_case {args} {
     global scratch
-    array set option {crossover 9e6 lag 30 sign -1 drop {} ripple 0.01}
+    array set option {crossover 10e6 lag 30 sign -1 drop {} ripple 0.01 drift 0.02 points 0 shift 0}
     array set option $args
     set pi 3.141592653589793
-    set path [file join $scratch loop.txt]
-    set handle [open $path w]
-    puts $handle " time  v(vout)  v(sense)"
-    for {set n 0} {$n <= 6000} {incr n} {
-        set t [expr {$n * 0.1e-9}]
+    set quiet [open [file join $scratch quiet.txt] w]
+    set tones [open [file join $scratch tones.txt] w]
+    puts $quiet " time  v(vout)  v(sense)"
+    puts $tones " time  v(vout)  v(sense)"
+    set count [expr {$option(points) ? $option(points) : 5000}]
+    for {set n 0} {$n <= $count} {incr n} {
+        set t [expr {50e-9 + $n * 0.1e-9}]
+        set base [expr {1.2 + $option(drift) * (1 - exp(-$t / 150e-9)) + $option(ripple) * sin(2 * $pi * 200e6 * $t)}]
         set x 0.0
-        set y [expr {$option(ripple) * sin(2 * $pi * 200e6 * $t)}]
+        set y 0.0
         foreach f $loop_gain::tones {
             set magnitude [expr {$option(crossover) / $f}]
             set phase [expr {-(90.0 + $option(lag)) * $pi / 180.0}]
             set x [expr {$x + 0.004 * cos(2 * $pi * $f * $t)}]
             # y = sign * T * x, so the default sign -1 is the negative feedback loop
-            set shift [expr {$option(sign) < 0 ? $pi : 0.0}]
-            set y [expr {$y + 0.004 * $magnitude * cos(2 * $pi * $f * $t + $phase + $shift)}]
+            set turn [expr {$option(sign) < 0 ? $pi : 0.0}]
+            set y [expr {$y + 0.004 * $magnitude * cos(2 * $pi * $f * $t + $phase + $turn)}]
         }
         if {$option(drop) ne ""} {
-            set x [expr {0.0}]
+            set x 0.0
         }
-        puts $handle " $t $y $x"
+        puts $quiet " $t $base $base"
+        set t_tones [expr {$t + $option(shift)}]
+        puts $tones " $t_tones [expr {$base + $y}] [expr {$base + $x}]"
     }
-    close $handle
-    return [measure::table $path]
+    close $quiet
+    close $tones
+    return [list [measure::table [file join $scratch quiet.txt]] [measure::table [file join $scratch tones.txt]]]
+}
+
+proc figures {args} {
+    return [loop_gain::figures {*}[loop_case {*}$args]]
 }
 
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
 
-test loop-known {a 1/f loop with 30 degrees of extra lag reads 60 degrees at 9 MHz} -body {
-    set f [loop_gain::figures [loop_case]]
-    list [near [dict get $f phase_margin_deg] 60 0.5] [near [dict get $f crossover_mhz] 9 0.05]
+test loop-known {a 1/f loop with 30 degrees of extra lag reads 60 degrees at 10 MHz} -body {
+    set f [figures]
+    list [near [dict get $f phase_margin_deg] 60 0.5] [near [dict get $f crossover_mhz] 10 0.1]
 } -result {1 1}
 
+test loop-drift {a drift of 50 mV shared by both runs leaves the reading at 60 degrees} -body {
+    near [dict get [figures drift 0.05] phase_margin_deg] 60 0.5
+} -result 1
+
 test loop-gain-scale {twice the gain moves the crossover from 8 to 16 MHz} -body {
-    list [near [dict get [loop_gain::figures [loop_case crossover 8e6]] crossover_mhz] 8 0.1] \
-        [near [dict get [loop_gain::figures [loop_case crossover 16e6]] crossover_mhz] 16 0.1]
+    list [near [dict get [figures crossover 8e6] crossover_mhz] 8 0.15] \
+        [near [dict get [figures crossover 16e6] crossover_mhz] 16 0.15]
 } -result {1 1}
 
 test loop-lag {more lag reads less margin} -body {
-    near [dict get [loop_gain::figures [loop_case lag 60]] phase_margin_deg] 30 0.5
+    near [dict get [figures lag 60] phase_margin_deg] 30 0.5
 } -result 1
 
 test loop-sign {positive feedback reads 180 degrees away} -body {
-    near [dict get [loop_gain::figures [loop_case sign 1]] phase_margin_deg] -120 0.5
+    near [dict get [figures sign 1] phase_margin_deg] -120 0.5
 } -result 1
 
-test loop-no-crossing {a loop above unity at every tone fails} -body {
-    loop_gain::figures [loop_case crossover 40e6]
-} -returnCodes error -match glob -result {*does not cross unity*}
+test loop-below {a crossover below the lowest tone fails} -body {
+    figures crossover 4e6
+} -returnCodes error -match glob -result {*crossover lies below the tones}
+
+test loop-above {a crossover above the highest tone fails} -body {
+    figures crossover 45e6
+} -returnCodes error -match glob -result {*crossover lies above the tones}
 
 test loop-no-tone {a sense side with no tone fails} -body {
-    loop_gain::figures [loop_case drop yes]
+    figures drop yes
 } -returnCodes error -match glob -result {no tone*}
+
+test loop-grid {runs on different time grids fail} -body {
+    figures shift 1e-11
+} -returnCodes error -match glob -result {the runs differ in time*}
+
+test loop-short {a window shorter than two periods of the lowest tone fails} -body {
+    figures points 2000
+} -returnCodes error -match glob -result {*fewer than two periods*}
 
 test loop-missing {a table without the sense column fails} -body {
     set path [file join $scratch bare.txt]
@@ -74,7 +101,8 @@ test loop-missing {a table without the sense column fails} -body {
     puts $handle " 1e-9 0"
     puts $handle " 2e-9 0"
     close $handle
-    loop_gain::figures [measure::table $path]
+    set bare [measure::table $path]
+    loop_gain::figures $bare $bare
 } -returnCodes error -match glob -result {no column v(sense)*}
 
 cleanupTests

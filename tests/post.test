@@ -23,7 +23,7 @@ proc write_table {path names rows} {
 proc converter_case {path args} {
     array set option {duty1 0.4 duty2 0.4 delay2 5e-9 i1 0.080 i2 0.070 ripple 0.010
                       vout 1.2 code 60 vin 3.3 vdd 1.2 ivin 0.10 ivdd 700e-6 iload 0.150
-                      above1 0 below1 0 below2 0}
+                      above1 0 below1 0 below2 0 slope 0}
     array set option $args
     set names {time v(vout) v(sw1) v(sw2) v(vin) i(v.xvin.vsrc) i(v.xvdd.vsrc) i(vref) i(vload)
                l.xpair.l1#branch l.xpair.l2#branch v(p_code) v(p_vin) v(p_vdd) v(p_vref)}
@@ -43,7 +43,7 @@ proc converter_case {path args} {
         if {$step1 >= $fall1 && $step1 < $fall1 + $option(below1)} {set sw1 -0.7}
         set fall2 [expr {round($option(duty2) * 100)}]
         if {$step2 >= $fall2 && $step2 < $fall2 + $option(below2)} {set sw2 -0.7}
-        set vout [expr {$option(vout) + 0.5 * $option(ripple) * sin(2 * 3.141592653589793 * 200e6 * $t)}]
+        set vout [expr {$option(vout) + $option(slope) * ($t - 750e-9) + 0.5 * $option(ripple) * sin(2 * 3.141592653589793 * 200e6 * $t)}]
         lappend rows [list $t $vout $sw1 $sw2 $option(vin) [expr {-$option(ivin)}] [expr {-$option(ivdd)}] -5e-6 \
             $option(iload) $option(i1) $option(i2) $option(code) $option(vin) $option(vdd) 0.64]
     }
@@ -152,5 +152,21 @@ test converter-diode-none {clean edges show no diode time} -body {
     set f [figures_of]
     list [dict get $f diode_high_ps] [dict get $f diode_low_ps]
 } -result {0.0 0.0}
+
+test converter-drift {an output rising 0.2 mV/ns reads 10 mV of drift, falling reads -10 mV} -body {
+    list [near [dict get [figures_of slope 2e5] drift_mv] 10.0 0.05] \
+         [near [dict get [figures_of slope -2e5] drift_mv] -10.0 0.05] \
+         [near [dict get [figures_of] drift_mv] 0.0 0.05]
+} -result {1 1 1}
+
+test converter-load-error {phase currents 5 mA over the load read +3.33%, 5 mA under read -3.33%} -body {
+    list [near [dict get [figures_of i1 0.080 i2 0.075] load_error_pct] [expr {100 * 0.005 / 0.15}] 0.01] \
+         [near [dict get [figures_of i1 0.070 i2 0.075] load_error_pct] [expr {-100 * 0.005 / 0.15}] 0.01] \
+         [near [dict get [figures_of] load_error_pct] 0.0 0.01]
+} -result {1 1 1}
+
+test converter-no-load {a run with no load current fails} -body {
+    figures_of iload 0.0
+} -returnCodes error -match glob -result {no load current}
 
 cleanupTests

@@ -2,11 +2,12 @@ power stage shutdown leakage from the input
 
 .include $ROOT/benches/network.inc
 
-* Supply, power stage and windings, output discharged into 8 ohm
+* Supply, power stage, windings and pads, output discharged into 8 ohm
 xsup vin 0 vin_supply value={vin}
 vmeter vin vinb 0
 xdut vinb 0 ph1 ph2 enh sw1 sw2 power_stage
 xpair sw1 sw2 vout 0 coupled_pair
+xpads vin sw1 sw2 0 switch_pads
 rload vout 0 8
 
 * Hold the phase commands and the enable low through the level shifter's resistance

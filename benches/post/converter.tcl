@@ -24,10 +24,13 @@ proc converter::figures {table} {
         error "code $code gives no target"
     }
 
-    # output level and ripple
+    # output level, ripple and drift
+    # The drift is the mean over the last five cycles less that over the first five.
     set vout [measure::column $table v(vout)]
     set mean_out [measure::mean $times $vout $start $stop]
     lassign [measure::extremes $times $vout $start $stop] low high
+    set middle [expr {$start + 0.5 * $cycles * $period}]
+    set drift [expr {[measure::mean $times $vout $middle $stop] - [measure::mean $times $vout $start $middle]}]
 
     # power in from the three supplies, power out into the load
     # Each source current is taken as flowing into its positive terminal, as ngspice reports it.
@@ -46,6 +49,12 @@ proc converter::figures {table} {
     set share [expr {0.5 * ($i1 + $i2)}]
     if {$share <= 0} {
         error "the phases carry no load"
+    }
+
+    # phase currents against the load, whose difference charges the output capacitor
+    set i_load [measure::mean $times [measure::column $table i(vload)] $start $stop]
+    if {$i_load <= 0} {
+        error "no load current"
     }
 
     # duty of each phase and the shift between the switch nodes
@@ -69,6 +78,8 @@ proc converter::figures {table} {
         vout_v $mean_out \
         vout_error_pct [expr {100.0 * ($mean_out - $target) / $target}] \
         ripple_mv [expr {1000.0 * ($high - $low)}] \
+        drift_mv [expr {1000.0 * $drift}] \
+        load_error_pct [expr {100.0 * ($i1 + $i2 - $i_load) / $i_load}] \
         phase_imbalance_pct [expr {100.0 * abs($i1 - $i2) / $share}] \
         phase1_ma [expr {1000.0 * $i1}] \
         phase2_ma [expr {1000.0 * $i2}] \

@@ -2,21 +2,21 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval loop_gain {
-    variable tones {6e6 10e6 14e6 18e6}
-    variable window 500e-9
+    variable tones {6e6 14e6 24e6 40e6}
     variable pi 3.141592653589793
 }
 
-# complex amplitude of one tone over a window, by the trapezoid rule
-proc loop_gain::phasor {times values frequency from to} {
+# complex amplitude of one tone over a whole table, by the trapezoid rule
+proc loop_gain::phasor {times values frequency} {
     variable pi
-    lassign [measure::window $times $values $from $to] t_list v_list
+    set from [lindex $times 0]
+    set to [lindex $times end]
     set real 0.0
     set imaginary 0.0
-    set previous_t [lindex $t_list 0]
-    set previous_c [expr {[lindex $v_list 0] * cos(2 * $pi * $frequency * $previous_t)}]
-    set previous_s [expr {[lindex $v_list 0] * sin(2 * $pi * $frequency * $previous_t)}]
-    foreach t [lrange $t_list 1 end] v [lrange $v_list 1 end] {
+    set previous_t $from
+    set previous_c [expr {[lindex $values 0] * cos(2 * $pi * $frequency * $previous_t)}]
+    set previous_s [expr {[lindex $values 0] * sin(2 * $pi * $frequency * $previous_t)}]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
         set c [expr {$v * cos(2 * $pi * $frequency * $t)}]
         set s [expr {$v * sin(2 * $pi * $frequency * $t)}]
         set real [expr {$real + 0.5 * ($c + $previous_c) * ($t - $previous_t)}]
@@ -29,23 +29,42 @@ proc loop_gain::phasor {times values frequency from to} {
     return [list [expr {$scale * $real}] [expr {$scale * $imaginary}]]
 }
 
+# one column of the run with tones less the same column of the run without
+proc loop_gain::difference {quiet tones name} {
+    set with [measure::column $tones $name]
+    set without [measure::column $quiet $name]
+    set result {}
+    foreach a $with b $without {
+        lappend result [expr {$a - $b}]
+    }
+    return $result
+}
+
 # return ratio T = -y/x at each tone, as magnitude and phase in degrees
-# x is the sense side of the injection and y the output side.
-proc loop_gain::response {table} {
-    variable tones
-    variable window
+# x is the sense side of the injection and y the output side, each with the quiet run taken off.
+proc loop_gain::response {quiet tones} {
     variable pi
-    set times [measure::column $table time]
-    set stop [lindex $times end]
-    set from [expr {$stop - $window}]
-    set x [measure::column $table v(sense)]
-    set y [measure::column $table v(vout)]
+    set times [measure::column $tones time]
+    set quiet_times [measure::column $quiet time]
+    if {[llength $times] != [llength $quiet_times]} {
+        error "the runs hold [llength $times] and [llength $quiet_times] points, not the same grid"
+    }
+    foreach a $times b $quiet_times {
+        if {abs($a - $b) > 1e-15} {
+            error "the runs differ in time at $a and $b"
+        }
+    }
+    set x [loop_gain::difference $quiet $tones v(sense)]
+    set y [loop_gain::difference $quiet $tones v(vout)]
+    if {[lindex $times end] - [lindex $times 0] < 2.0 / [lindex $loop_gain::tones 0]} {
+        error "the window holds fewer than two periods of the lowest tone"
+    }
     set rows {}
-    foreach frequency $tones {
-        lassign [loop_gain::phasor $times $x $frequency $from $stop] xr xi
-        lassign [loop_gain::phasor $times $y $frequency $from $stop] yr yi
+    foreach frequency $loop_gain::tones {
+        lassign [loop_gain::phasor $times $x $frequency] xr xi
+        lassign [loop_gain::phasor $times $y $frequency] yr yi
         set denominator [expr {$xr * $xr + $xi * $xi}]
-        if {$denominator <= 0} {
+        if {$denominator < 1e-12} {
             error "no tone at [expr {$frequency / 1e6}] MHz on the sense side"
         }
         # -y / x
@@ -57,8 +76,16 @@ proc loop_gain::response {table} {
 }
 
 # crossover and phase margin, interpolated in log frequency between the tones around |T| = 1
-proc loop_gain::figures {table} {
-    set rows [loop_gain::response $table]
+# A crossover outside the tones is a failure, never an extrapolation.
+proc loop_gain::figures {quiet tones} {
+    set rows [loop_gain::response $quiet $tones]
+    set readings [join [lmap row $rows {format %.2f [lindex $row 1]}] {, }]
+    if {[lindex $rows 0 1] < 1.0} {
+        error "the loop gain is below unity at the lowest tone ($readings), so the crossover lies below the tones"
+    }
+    if {[lindex $rows end 1] >= 1.0} {
+        error "the loop gain is above unity at the highest tone ($readings), so the crossover lies above the tones"
+    }
     set previous {}
     foreach row $rows {
         lassign $row frequency magnitude phase
@@ -76,23 +103,25 @@ proc loop_gain::figures {table} {
                 while {$margin > 180} {set margin [expr {$margin - 360}]}
                 while {$margin <= -180} {set margin [expr {$margin + 360}]}
                 return [dict create phase_margin_deg $margin crossover_mhz [expr {$crossover / 1e6}] \
-                    gain_low_db [expr {20 * log10([lindex $rows 0 1])}]]
+                    gain_low_db [expr {20 * log10([lindex $rows 0 1])}] \
+                    gain_high_db [expr {20 * log10([lindex $rows end 1])}]]
             }
         }
         set previous $row
     }
-    error "the loop gain does not cross unity between the tones ([join [lmap row $rows {format %.2f [lindex $row 1]}] {, }])"
+    error "the loop gain does not cross unity between the tones ($readings)"
 }
 
 # report the figures of a run folder
 if {[info exists argv0] && [file tail $argv0] eq "loop_gain.tcl"} {
     set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-    set table [measure::table [file join $folder loop_gain.txt]]
-    foreach row [loop_gain::response $table] {
+    set quiet [measure::table [file join $folder loop_quiet.txt]]
+    set tones [measure::table [file join $folder loop_tones.txt]]
+    foreach row [loop_gain::response $quiet $tones] {
         lassign $row frequency magnitude phase
         puts [format "tone %.0f MHz: |T| %.3f, phase %.1f deg" [expr {$frequency / 1e6}] $magnitude $phase]
     }
-    dict for {name value} [loop_gain::figures $table] {
+    dict for {name value} [loop_gain::figures $quiet $tones] {
         measure::report $name $value
     }
 }

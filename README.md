@@ -33,65 +33,71 @@ the bias, ramps the DAC code as a soft start and back down at power-down.
 
 ## Status
 
-The converter regulates with both phases interleaved at every corner at code 60, 150 mA and 3.3 V,
-with the power stage's pad ESD diodes clamping the dead-time excursion of the switch nodes. Some
-runs at 3.6 V, and most at ff_hot, still stop with "timestep too small" at a switch-node edge, and
-the start-up run does not finish within its 25 CPU-minutes. Every specification row not met, and
-every part not built yet, is listed with its reason in signoff/pending, which CI prints;
-doc/design_notes.rst has the design failures met on the way.
+The converter regulates with both phases interleaved, on the drawn and extracted power stage. The
+stage is drawn by layout/power_stage.tcl from the kit's Magic device generators (60,435 um2, both
+phases mirrored about a common axis, doc/power_stage_layout.png) and is clean in DRC and LVS. Its
+pad clamps now sit in the bench network as the pad ring, and its hold timeouts are 1 ns MOS timers.
+The loop-gain bench subtracts a run without tones from the run with them, and the closed-loop decks
+start from a table of each corner's settled state. The loop reads 57.6 degrees at 12 MHz at tt, but
+at ss the stage's gain from COMP is about half and the crossover falls below 6 MHz. Every
+specification row not met, and every part not built yet, is listed with its reason in
+signoff/pending, which CI prints; doc/design_notes.rst has the design failures met on the way and
+doc/design_review.rst the review's findings with the tests that cover them.
 
-Figures below are schematic simulations. The converter, load-step and loop-gain figures come from
-`signoff sim signoff/norphase.toml BENCH --corner CORNER --samples 0` runs of this tree (with the
-mismatch samples at tt from the same command without `--samples 0`); the others from `signoff run`
-on the blocks as they stand (the shutdown figure checked again with `signoff sim` at ff_hot after
-the pad diodes were added).
+Each figure below names its run. "extracted" means the closed loop or the stage ran on Magic's
+extraction of the drawn stage (capacitance only, fingers merged by layout/merge_fingers.tcl);
+"schematic" means the stage ran from cells/power_stage.spice.
 
 | figure | result | run |
 |---|---|---|
-| output error, code 60, 150 mA, 3.3 V | +0.7% at tt; -0.6 to +2.0% over the corners (limit 2.5%), schematic | `signoff sim`, bench converter, each corner |
-| phase imbalance, same point | 1.8% at tt; 1.6 to 3.5% over the corners (limit 15%), schematic | `signoff sim`, bench converter, each corner |
-| phase imbalance over 6 mismatch samples at tt | 0.6 to 13.6% (project row, limit 15%), schematic | `signoff sim`, bench converter, tt |
-| efficiency, same point | 65.6% at tt; 62.6 to 66.7% over the corners (limit 60%, stretch 72%), schematic | `signoff sim`, bench converter, each corner |
-| phase shift | 179.7 degrees at tt, schematic | `signoff sim`, bench converter, tt |
-| low-side conduction below ground per edge | about 220 ps at tt, clamped near -1.1 V by the pad diodes, schematic | `signoff sim`, bench converter, tt |
-| controller current from VDDC, code 60, 75 mA | 702 uA at tt (limit 900 uA), schematic | `signoff sim`, bench converter, tt |
-| output error over 18 mismatch samples at 75 mA | +0.20 to +1.27% at tt, codes 45, 53 and 60 (limit 2.5%), schematic | `signoff sim`, bench converter, tt |
-| undershoot, 75 to 150 mA in 5 ns | 104 mV at tt, 148 mV at ss_cold, 184 mV at ss_hot (limit 150 mV); the ff_hot run stops, schematic | `signoff sim`, bench load_step, each corner |
-| loop phase margin by injection | 42.2 degrees at tt, 45.7 at ss_cold, 12.5 at ss_hot (limit 45); the ff_hot run stops, and the readings at 14 MHz put the measurement in doubt, schematic | `signoff sim`, bench loop_gain, each corner |
-| shutdown current from VIN | 0.17 uA at ff_hot (limit 3 uA), schematic | `signoff run`, bench shutdown |
-| error amplifier phase margin in its type-III network, loaded by both comparators | 53.6 to 54.8 degrees over the corners, schematic | `signoff run`, bench error_amp_ac |
-| bias start-up | 132 ns worst (limit 200 ns), schematic | `signoff run`, bench bias_start |
-| ENH after DRV_EN | 2.8 to 8.2 ns over the corners, schematic | `signoff run`, bench level_shift |
-| POWER_OK hold after a 5 ns dip | 55 to 87 ns, schematic | `signoff run`, bench level_shift |
-| VIN undervoltage threshold | 2.63 to 2.67 V falling, 2.79 to 2.82 V rising, schematic | `signoff run`, bench level_shift |
-| PWM comparator delay, 10 mV overdrive | 2.70 ns at tt (plan 1 ns, unmet), schematic | `signoff run`, bench pwm_comparator |
-| start-up time and overshoot | not measured: the run does not finish within 25 CPU-minutes (at ss_cold it stops at its first time point) | `signoff run`, bench startup |
+| converter, code 60, 150 mA, 3.3 V, tt | efficiency 64.9%, output +0.22%, ripple 10.4 mV, drift -0.78 mV, phase currents 0.11% under the load, imbalance 2.1%, phase shift 179.7 degrees, controller 707 uA, low side below ground 204 ps per edge (schematic stage, amplifier network before its last change) | `signoff sim signoff/norphase.toml converter --corner tt --samples 0 --at code=60 --at iload_ma=150 --at vin=3.3` |
+| power stage alone, 3.3 V, 150 mA, duty for 1.2 V | 65.10% at tt (extracted); 64.86% at tt, 61.83% at ss_hot, 64.23% at ff_hot (schematic) | `signoff sim signoff/power_stage.toml power_stage --corner tt`; `signoff sim benches/blocks.toml power_stage --at losses=1` |
+| loop phase margin by injection, code 60, 150 mA | 57.6 degrees at 12.0 MHz at tt; crossover below 6 MHz at ss_hot (|T| 0.76 at 6 MHz) (extracted) | `signoff sim signoff/norphase.toml loop_gain --corner C --samples 0 --at code=60` |
+| error amplifier phase margin in its network | 51.7 to 57.0 degrees over the corners (schematic) | `signoff sim signoff/norphase.toml error_amp_ac --corner C` |
+| hold timeout, forced hard switching at 600 mA | timer 1.14 ns at tt, 1.66 ns at ss_hot; the high side turns on with its node still near -0.9 V (schematic) | `signoff sim benches/blocks.toml power_stage_hard --corner C` |
+| peak stress, 3.3 V, 150 mA | VIN to switch node 4.33 V, high-side gate to switch node 4.03 V, low-side gate to switch node 3.60 V at tt, above the hv devices' 3.3 V rating (schematic) | `signoff sim benches/blocks.toml power_stage --at losses=1` |
+| 3 ns VIN dip to 2.5 V, 3.3 V, tt | drivers back 116 ns after the dip at code 0, output peak 0.6% below 1.2 V | `signoff sim signoff/norphase.toml supply_faults --at fault=4` (run with the 120 um2 comparator pair that was not kept) |
+| clock stopped 1 us, 3.3 V, tt | drivers back 46 ns after the clock at code 0, output peak +0.09% | `signoff sim signoff/norphase.toml clock_loss` (same comparator caveat) |
+| power stage layout | 60,435 um2, DRC and LVS clean | `signoff run signoff/power_stage.toml --only drc,lvs` |
 | sequencer self-checking bench and reset test | 0 failures, 0 unknown outputs | `signoff run`, benches sequencer and sequencer_reset |
+
+The figures of the whole sign-off at every corner come from the CI run, whose report is
+build/signoff/norphase/report.json.
 
 ## Use
 
 You need the sign-off command `signoff` on the PATH, with ngspice 45 (with OSDI and d_cosim),
-Icarus Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from
-`signoff run` means the design is signed off; SIGNOFF OPEN means that what failed is on the
-pending list.
+Icarus Verilog 13, Magic, netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a
+last line of SIGNOFF PASS from `signoff run` means the design is signed off; SIGNOFF OPEN means
+that what failed is on the pending list.
 
-Run the converter at typical (code 60, 150 mA, 3.3 V) and print its figures:
+Run the converter at typical (code 60, 150 mA, 3.3 V) on the extracted power stage and print its
+figures:
 
     make converter
 
-Run the project's tests and the whole sign-off, as CI does:
+Run the project's tests and the whole sign-off of both configurations, as CI does:
 
     make test
 
-`make blocks` runs the reference DAC and open-loop power stage benches at typical.
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws the power stage from cells/power_stage.spice into build/layout/power_stage.gds |
+| `make extract` | extracts the drawn stage and merges its parallel fingers into the netlist the closed-loop runs simulate |
+| `make settled` | runs each corner's closed loop for 1 us and writes benches/settled.inc, the decks' start table; rerun it whenever a cell changes |
+| `make blocks` | runs the reference DAC, the hard-switched stage and the open-loop stage with its loss split, at typical |
+| `make plot` | writes doc/power_stage_layout.png from the drawn stage |
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the top level norphase.spice |
-| benches/ | ngspice decks of the whole converter, the block benches under blocks/, and the Tcl post scripts under post/ |
+| benches/ | ngspice decks of the whole converter, the fault benches, the block benches under blocks/, the settled-state table, and the Tcl post scripts under post/ |
+| layout/ | the Magic Tcl script that draws the power stage, its plot script, and the finger merge of its extraction |
 | rtl/, tb/ | the sequencer and its Icarus testbenches, and the d_cosim wrapper |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the post scripts, and the planted faults under faults/ |
-| doc/ | the design review table and the design notes |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| tests/ | tests of the post scripts and the netlist merge, the planted faults under faults/ |
+| doc/ | the design review table, the design notes and the layout plot |
