@@ -53,7 +53,7 @@ plot: build/layout/power_stage.gds
 extract: build/extracted/power_stage_merged.spice
 
 build/extracted/power_stage_merged.spice: build/layout/power_stage.gds layout/merge_fingers.tcl
-	signoff extract signoff/power_stage.toml
+	signoff extract signoff/power_stage.toml -D merged=
 	tclsh layout/merge_fingers.tcl build/extracted/power_stage.spice $@
 
 # run each corner's closed loop for 1 us and write its end state as the decks' start table
