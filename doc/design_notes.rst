@@ -461,3 +461,43 @@ the pins follow the dying rail, as the sequencer's logic would. At tt and 3.3 V 
 below 1.2 V; the 1 us clock stop restarted them 46 ns after the clock returned, at code 0, with the
 output peak 0.09% above 1.2 V. The clock-stop run cost about 29 CPU-minutes, because the 20 ps step
 limit holds through the microsecond in which nothing switches.
+
+The loop oscillates at half load and at the low end of the range
+----------------------------------------------------------------
+
+The sign-off run of this network showed the converter oscillating near 22 MHz, with about 190 mV
+peak to peak at the output, at tt, code 45 and 75 mA (0.805 to 0.994 V, one period about 45 ns).
+The same appears at 75 mA at code 53 at tt, code 45 at ss_cold and every code at ff_hot (97 to
+238 mV), and at code 45 with 3.6 V at every corner (137 to 161 mV); at code 60, 150 mA and 3.3 V
+every corner is quiet (8.6 to 11.6 mV). At tt the loop reads 10.3 degrees at code 45 and 150 mA. At full load the loop has
+about 6.5 dB of gain margin at tt (|T| 0.47 at 24 MHz with -187 degrees). At lighter load and lower
+duty the winding's valley current is more negative, the nodes swing faster and the duty depends
+less on the current, so the ZVS damping that lowered the stage's gain falls away and the coupled
+pair's 17 MHz resonance comes back. The network's flat mid-band gain of 0.8 then leaves |T| above 1
+where the phase passes -180 degrees.
+
+The stage's gain from COMP therefore moves by about 3 over the corners and by more over load,
+which no fixed network covers: a gain low enough for half load puts the full-load crossover near
+3 MHz, and one high enough for 8 MHz at ss_hot oscillates at half load. The fix belongs in the
+stage or the control: a duty that depends less on the winding current (a shorter hold, or a
+timeout that does not act in normal ZVS operation), or a current-mode inner loop that sets the
+damping itself. Until then the rows that read these points stand in ``signoff/pending``.
+
+What the sign-off run showed
+----------------------------
+
+The whole sign-off on a clean clone (``make test``, both configurations at once) took 95.8 minutes
+on 8 cores. All 56 converter runs, the load steps and the loop-gain runs finished. At code 60,
+150 mA and 3.3 V the converter on the extracted stage reads 62.6 to 64.8% over the corners, -0.31
+to +0.60% of output error and 8.6 to 11.6 mV of ripple, with the drift and load-error rows met
+there and in the six mismatch samples. The load step undershoots by 53 to 95 mV, but on an output
+that moves by 13 to 55 mV before the step, because the 75 mA state oscillates. The low side stays
+below ground 347 to 474 ps per edge on the extracted stage against 205 ps on the schematic in the
+open-loop bench, because the extracted gate nodes carry their wiring capacitance. With VDDC gone
+at 3.6 V no switch conducts (21 nA in the windings), but 10.4 uA still flows from VIN, against a
+3 uA project row, which is not found yet. VIN arriving 2 us late, the dips and the clock stop all
+restart the drivers at code 0, with output peaks of +1.9 to +2.9%, but both dip runs then stop with
+"timestep too small" at the stage's low-side hold device, as the start-up runs at tt and ss_cold
+do. The power stage's own configuration passes DRC, LVS, extraction and its planted fault, but its
+efficiency row is not run, because its deck uses no VDDC, which signoff wants stated in the locked
+row's reason.

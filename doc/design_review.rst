@@ -163,7 +163,9 @@ row says so, and the part stands in ``signoff/pending``.
      - The stage's turn-on (R19); the undervoltage detector's latch and POWER_OK held at their
        running state by ``.ic``. The tt run at code 45 and 3.6 V, which stopped at 207 ns, now
        finishes.
-     - Every converter-class bench at every corner in the sign-off run.
+     - Every converter-class bench at every corner in the sign-off run: all 56 converter, 4
+       load-step and 5 loop-gain runs finish; the start-up runs and the two VIN-dip runs still
+       stop (``hard_switching`` in ``signoff/pending``).
    * - R21
      - Phase balance fails 15% at about 1.8 sigma of comparator offset.
      - serious
@@ -180,8 +182,10 @@ row says so, and the part stands in ``signoff/pending``.
    * - R23
      - The start-up run cannot finish within its CPU limit.
      - serious
-     - The run ends at 2.2 us, and the bench has 60 minutes.
-     - ``startup`` at every corner.
+     - The run ends at 2.2 us, and the bench has 60 minutes. In the sign-off run the tt and
+       ss_cold runs still stop with "timestep too small" at the stage's low-side hold device
+       (10.5 and 13.9 minutes), and the ss_hot and ff_hot runs reach their 60 minutes.
+     - ``startup`` at every corner (in ``signoff/pending``).
 
 Cases of the second review
 --------------------------

@@ -33,36 +33,49 @@ the bias, ramps the DAC code as a soft start and back down at power-down.
 
 ## Status
 
-The converter regulates with both phases interleaved, on the drawn and extracted power stage. The
-stage is drawn by layout/power_stage.tcl from the kit's Magic device generators (60,435 um2, both
-phases mirrored about a common axis, doc/power_stage_layout.png) and is clean in DRC and LVS. Its
-pad clamps now sit in the bench network as the pad ring, and its hold timeouts are 1 ns MOS timers.
-The loop-gain bench subtracts a run without tones from the run with them, and the closed-loop decks
-start from a table of each corner's settled state. The loop reads 57.6 degrees at 12 MHz at tt, but
-at ss the stage's gain from COMP is about half and the crossover falls below 6 MHz. Every
-specification row not met, and every part not built yet, is listed with its reason in
-signoff/pending, which CI prints; doc/design_notes.rst has the design failures met on the way and
-doc/design_review.rst the review's findings with the tests that cover them.
+The converter regulates with both phases interleaved at code 60, 150 mA and 3.3 V at every corner,
+on the drawn and extracted power stage: efficiency 62.6 to 64.8%, output error -0.31 to +0.60%,
+ripple 8.6 to 11.6 mV, imbalance 1.5 to 3.6%. The stage is drawn by layout/power_stage.tcl from the
+kit's Magic device generators (60,435 um2, both phases mirrored about a common axis,
+doc/power_stage_layout.png) and is clean in DRC and LVS. Its pad clamps sit in the bench network
+as the pad ring, and its hold timeouts are 1 ns MOS timers. The loop-gain bench subtracts a run
+without tones from the run with them, and the closed-loop decks start from a table of each
+corner's settled state.
+
+The loop is the principal open fault. It reads 57.6 degrees at 12 MHz at tt, but 22 degrees at
+ff_hot, 10 degrees at code 45, a crossover below 6 MHz at ss, and it oscillates near 22 MHz at
+75 mA at the low codes and at code 45 with 3.6 V. The power stage's gain from COMP to the output moves by about 3
+over the corners and more over load, because its ZVS timing makes the duty depend on the winding
+current, and no fixed network covers that spread. The start-up runs at tt and ss_cold stop with
+"timestep too small" at the stage's low-side hold device. Every specification row not met, and
+every part not built yet, is listed with its reason in signoff/pending, which CI prints;
+doc/design_notes.rst has the design failures met on the way, doc/design_review.rst the review's
+findings with the tests that cover them, and doc/datasheet.rst the functions and figures.
 
 Each figure below names its run. "extracted" means the closed loop or the stage ran on Magic's
 extraction of the drawn stage (capacitance only, fingers merged by layout/merge_fingers.tcl);
-"schematic" means the stage ran from cells/power_stage.spice.
+"schematic" means the stage ran from cells/power_stage.spice. "CI run" is `make test` on a clean
+clone of this tree, whose reports are build/signoff/norphase/report.json and
+build/signoff/power_stage/report.json.
 
 | figure | result | run |
 |---|---|---|
-| converter, code 60, 150 mA, 3.3 V, tt | efficiency 64.9%, output +0.22%, ripple 10.4 mV, drift -0.78 mV, phase currents 0.11% under the load, imbalance 2.1%, phase shift 179.7 degrees, controller 707 uA, low side below ground 204 ps per edge (schematic stage, amplifier network before its last change) | `signoff sim signoff/norphase.toml converter --corner tt --samples 0 --at code=60 --at iload_ma=150 --at vin=3.3` |
+| efficiency, code 60, 150 mA, 3.3 V | 64.8% at tt, 62.6% at ss_hot, 64.7% at ss_cold, 64.3% at ff_hot (limit 60%, stretch 72%), extracted | CI run, bench converter |
+| output error, same point | -0.31% at tt, -0.31 to +0.60% over the corners (limit 2.5%), extracted | CI run, bench converter |
+| output error at 75 mA, codes 45, 53, 60 | -0.01 to +1.92% over the corners and mismatch samples (limit 2.5%), but read as the mean of an oscillating output at codes 45 and 53, extracted | CI run, bench converter |
+| ripple, 150 mA, 3.0 and 3.6 V, codes 45 and 60 | 10.4 to 19.4 mV at 3.0 V except ss_hot at code 60 (46.7 mV); 137 to 161 mV at code 45 and 3.6 V (limit 20 mV), extracted | CI run, bench converter |
+| phase imbalance over six mismatch samples at tt | 0.08 to 14.8% (project row as 3 sigma about the mean, limit 15%), extracted | CI run, bench converter |
+| controller current from VDDC, code 60, 75 mA, tt | 704 uA (limit 900 uA), extracted | CI run, bench converter |
+| loop phase margin by injection, code 60, 150 mA | 57.6 degrees at 12.0 MHz at tt, 22.0 degrees at 18.2 MHz at ff_hot, crossover below 6 MHz at ss (limit 45 degrees); 10.3 degrees at code 45 at tt, extracted | CI run, bench loop_gain |
+| undershoot, 75 to 150 mA in 5 ns | 53 mV at tt, 71 to 95 mV over the corners (limit 150 mV), read on an output that still moves by 13 to 55 mV before the step, extracted | CI run, bench load_step |
+| shutdown current from VIN | 0.12 uA at ff_hot (limit 3 uA), extracted | CI run, bench shutdown |
 | power stage alone, 3.3 V, 150 mA, duty for 1.2 V | 65.10% at tt (extracted); 64.86% at tt, 61.83% at ss_hot, 64.23% at ff_hot (schematic) | `signoff sim signoff/power_stage.toml power_stage --corner tt`; `signoff sim benches/blocks.toml power_stage --at losses=1` |
-| loop phase margin by injection, code 60, 150 mA | 57.6 degrees at 12.0 MHz at tt; crossover below 6 MHz at ss_hot (|T| 0.76 at 6 MHz) (extracted) | `signoff sim signoff/norphase.toml loop_gain --corner C --samples 0 --at code=60` |
-| error amplifier phase margin in its network | 51.7 to 57.0 degrees over the corners (schematic) | `signoff sim signoff/norphase.toml error_amp_ac --corner C` |
-| hold timeout, forced hard switching at 600 mA | timer 1.14 ns at tt, 1.66 ns at ss_hot; the high side turns on with its node still near -0.9 V (schematic) | `signoff sim benches/blocks.toml power_stage_hard --corner C` |
-| peak stress, 3.3 V, 150 mA | VIN to switch node 4.33 V, high-side gate to switch node 4.03 V, low-side gate to switch node 3.60 V at tt, above the hv devices' 3.3 V rating (schematic) | `signoff sim benches/blocks.toml power_stage --at losses=1` |
-| 3 ns VIN dip to 2.5 V, 3.3 V, tt | drivers back 116 ns after the dip at code 0, output peak 0.6% below 1.2 V | `signoff sim signoff/norphase.toml supply_faults --at fault=4` (run with the 120 um2 comparator pair that was not kept) |
-| clock stopped 1 us, 3.3 V, tt | drivers back 46 ns after the clock at code 0, output peak +0.09% | `signoff sim signoff/norphase.toml clock_loss` (same comparator caveat) |
-| power stage layout | 60,435 um2, DRC and LVS clean | `signoff run signoff/power_stage.toml --only drc,lvs` |
-| sequencer self-checking bench and reset test | 0 failures, 0 unknown outputs | `signoff run`, benches sequencer and sequencer_reset |
-
-The figures of the whole sign-off at every corner come from the CI run, whose report is
-build/signoff/norphase/report.json.
+| low side below ground per edge | 355 ps at tt in the closed loop (extracted), 205 ps in the open-loop stage (schematic), against 100 ps | CI run, bench converter; block bench |
+| hold timeout, forced hard switching at 600 mA | timer 1.14 ns at tt, 1.66 ns at ss_hot; the high side turns on with its node still near -0.9 V, schematic | `signoff sim benches/blocks.toml power_stage_hard --corner C` |
+| peak stress, 3.3 V, 150 mA, tt | VIN to switch node 4.33 V, high-side gate to switch node 4.03 V, low-side gate to switch node 3.60 V, above the hv devices' 3.3 V rating, schematic | `signoff sim benches/blocks.toml power_stage --at losses=1` |
+| error amplifier phase margin in its network | 51.7 to 57.0 degrees over the corners, schematic | `signoff sim signoff/norphase.toml error_amp_ac --corner C` |
+| 3 ns VIN dip to 2.5 V at 3.6 V, tt | drivers back 116 ns after the dip at code 0, output peak +1.86%; the run then stops at 336 ns with "timestep too small", extracted | CI run, bench supply_faults |
+| power stage layout | 60,435 um2, DRC and LVS clean, the planted floating-gate fault caught by LVS | CI run, configuration power_stage |
 
 ## Use
 
