@@ -101,8 +101,9 @@ The hv switches are drawn below their rated lengths (PMOS 0.4 um, NMOS 0.45 um) 
 the process's 3.3 V rating. At tt, 3.3 V and 150 mA the peak VIN to switch node is 4.33 V, the
 high-side gate to switch node 4.03 V and the low-side gate to switch node 3.60 V, because each
 low-side node falls to about -1.1 V for about 200 ps per edge before its switch turns on. At the
-rated lengths the stage loses about 3 points of efficiency at ss_hot. The macro's own checks do
-not judge device voltages.
+rated lengths the stage loses about 3 points of efficiency at ss_hot. These figures are schematic
+runs of the open-loop stage bench (``benches/blocks/power_stage.sp``) at 3.3 V and 150 mA. The
+macro's own checks do not judge device voltages.
 
 The loop is not stable over the whole range. At ss the power stage's gain from COMP to the output
 is about half of tt's and the crossover falls below 6 MHz, at ff_hot the margin is 22 degrees, at

@@ -501,3 +501,20 @@ restart the drivers at code 0, with output peaks of +1.9 to +2.9%, but both dip 
 do. The power stage's own configuration passes DRC, LVS, extraction and its planted fault, but its
 efficiency row is not run, because its deck uses no VDDC, which signoff wants stated in the locked
 row's reason.
+
+Runs that needed a second try
+-----------------------------
+
+- The start-up deck with a 50 ps step failed its operating point at ss_cold (gmin and source
+  stepping, then the transient operating point), where the same deck with a 0.2 ns step passed it
+  and stopped at 667 ns instead. The deck keeps the 0.2 ns step, and the stop stands in
+  ``signoff/pending``.
+- The first VIN-late run ended 400 ns after VIN arrived and found no DRV_EN edge. The sequencer
+  restarts 576 ns after VIN arrives (the undervoltage detector, the POWER_OK hold and the
+  sequencer's synchronisers in turn), so the run now ends at 2.6 us.
+- The first CI start stopped after 38 s: ``signoff extract`` read the stage configuration, whose
+  ``extracted`` key names the merged netlist that the same step was about to write. The step now
+  clears that key (``-D merged=``), so Magic's own extraction is written first.
+- The first run-time table of the CI run failed on the stage's configuration, whose bench had not
+  run; ``.ci/run`` prints the table for the converter-level configuration only, and the stage's
+  configuration prints its own check times.

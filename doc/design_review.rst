@@ -134,7 +134,8 @@ row says so, and the part stands in ``signoff/pending``.
      - serious
      - The deck runs twice, without and with the tones, and the post script subtracts the runs
        point by point; tones at 6, 14, 24 and 40 MHz that no product of two or three reaches; a
-       crossover outside the tones fails. A second method checks the margin (design notes).
+       crossover outside the tones fails. The margin is not yet checked by a second method (load-step
+       ring or single tones), which stands in ``signoff/pending``.
      - ``loop_gain`` at every corner; ``tests/loop_gain.test`` (a known 60 degrees read through
        a 50 mV shared drift, crossovers below and above the tones fail).
    * - R18

@@ -69,10 +69,10 @@ build/signoff/power_stage/report.json.
 | loop phase margin by injection, code 60, 150 mA | 57.6 degrees at 12.0 MHz at tt, 22.0 degrees at 18.2 MHz at ff_hot, crossover below 6 MHz at ss (limit 45 degrees); 10.3 degrees at code 45 at tt, extracted | CI run, bench loop_gain |
 | undershoot, 75 to 150 mA in 5 ns | 53 mV at tt, 71 to 95 mV over the corners (limit 150 mV), read on an output that still moves by 13 to 55 mV before the step, extracted | CI run, bench load_step |
 | shutdown current from VIN | 0.12 uA at ff_hot (limit 3 uA), extracted | CI run, bench shutdown |
-| power stage alone, 3.3 V, 150 mA, duty for 1.2 V | 65.10% at tt (extracted); 64.86% at tt, 61.83% at ss_hot, 64.23% at ff_hot (schematic) | `signoff sim signoff/power_stage.toml power_stage --corner tt`; `signoff sim benches/blocks.toml power_stage --at losses=1` |
+| power stage alone, 3.3 V, 150 mA, duty for 1.2 V | 65.10% at tt (extracted); 64.86% at tt, 61.83% at ss_hot, 64.23% at ff_hot (schematic; the ss_hot and ff_hot runs were made in a separate copy of the tree with the same stage, and not made again in this one) | `signoff sim signoff/power_stage.toml power_stage --corner tt`; `signoff sim benches/blocks.toml power_stage --at losses=1` |
 | low side below ground per edge | 355 ps at tt in the closed loop (extracted), 205 ps in the open-loop stage (schematic), against 100 ps | CI run, bench converter; block bench |
-| hold timeout, forced hard switching at 600 mA | timer 1.14 ns at tt, 1.66 ns at ss_hot; the high side turns on with its node still near -0.9 V, schematic | `signoff sim benches/blocks.toml power_stage_hard --corner C` |
-| peak stress, 3.3 V, 150 mA, tt | VIN to switch node 4.33 V, high-side gate to switch node 4.03 V, low-side gate to switch node 3.60 V, above the hv devices' 3.3 V rating, schematic | `signoff sim benches/blocks.toml power_stage --at losses=1` |
+| hold timeout, forced hard switching at 600 mA | timer 1.14 ns at tt, 1.66 ns at ss_hot (both runs made in a separate copy of the tree with the same stage); the high side turns on with its node still near -0.9 V, schematic | `signoff sim benches/blocks.toml power_stage_hard --corner C` |
+| peak stress, 3.3 V, 150 mA, tt | VIN to switch node 4.33 V, high-side gate to switch node 4.03 V, low-side gate to switch node 3.60 V, above the hv devices' 3.3 V rating, schematic (run made in a separate copy of the tree with the same stage) | `signoff sim benches/blocks.toml power_stage --at losses=1` |
 | error amplifier phase margin in its network | 51.7 to 57.0 degrees over the corners, schematic | `signoff sim signoff/norphase.toml error_amp_ac --corner C` |
 | 3 ns VIN dip to 2.5 V at 3.6 V, tt | drivers back 116 ns after the dip at code 0, output peak +1.86%; the run then stops at 336 ns with "timestep too small", extracted | CI run, bench supply_faults |
 | power stage layout | 60,435 um2, DRC and LVS clean, the planted floating-gate fault caught by LVS | CI run, configuration power_stage |
