@@ -16,7 +16,9 @@
 .param edge = {fault == 2 ? 100n : (fault == 4 ? 1n : 10n)}
 .param hold = {fault == 4 ? 3n : 300n}
 .param t_stop = {fault == 1 ? 1.3u : (fault == 2 ? 2.6u : (fault == 3 ? 0.9u : (fault == 4 ? 0.55u : 1.4u)))}
-* The late input holds the converter still for 2 us, so that run takes a coarser step.
+* The print step is fine, but the largest step is 1 ns, so that a stopped clock, a late input or
+* a dead rail is crossed in coarse steps and the switching edges are still held by the
+* truncation error. A 20 ps cap spent most of the clock-loss run on its idle microsecond.
 .param step = {fault == 2 ? 50p : 20p}
 
 * The regulating faults start from the closed loop's state at code 60 and hand the pins to the
@@ -88,7 +90,7 @@ vp_half p_half 0 {vdd / 2}
 
 .control
 * start from the settled state of this corner, hot or not
-let hot = @rref[temp] > 50
+let hot = @rref[temp] gt 50
 alterparam hot = $&hot
 reset
 let fault = @vp_fault[dc]
@@ -98,7 +100,7 @@ let step = @vp_step[dc]
 let t_last = t_stop - 100n
 let half = @vp_half[dc]
 save v(vout) v(drv_en) v(power_ok) v(target) i(vvin) l.xpair.l1#branch l.xpair.l2#branch
-tran $&step $&t_stop
+tran $&step $&t_stop 0 1n
 
 * POWER_OK at the end, so a run whose drivers never come back shows why
 meas tran power_ok_end avg v(power_ok) from=$&t_last to=$&t_stop

@@ -21,7 +21,7 @@ iload vl 0 {iload_ma * 1m}
 
 .control
 * start from the settled state of this corner, hot or not
-let hot = @rref[temp] > 50
+let hot = @rref[temp] gt 50
 alterparam hot = $&hot
 reset
 

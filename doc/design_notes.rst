@@ -483,6 +483,38 @@ stage or the control: a duty that depends less on the winding current (a shorter
 timeout that does not act in normal ZVS operation), or a current-mode inner loop that sets the
 damping itself. Until then the rows that read these points stand in ``signoff/pending``.
 
+The sequencer through OpenROAD
+------------------------------
+
+``flow/sequencer.tcl`` (``make flow``) runs the stock OpenROAD flow on ``rtl/sequencer.sv`` with
+the ihp-sg13g2 platform and sg13g2_stdcell, through detailed routing, in build/flow. The clock is
+10 ns on clk, and every cell and net is derated by 5% early and late (``flow/sequencer.sdc``). The
+flow repairs timing at the slow and fast corners with 0.1 ns of setup margin and 0.2 ns of hold
+margin. The die is
+140 um square with a 100 um core placed 20 um inside it, which leaves room for the platform's
+power ring. The clock tree clusters at most 8 registers on a leaf, because the Liberty fanout
+limit of 8 holds on clock nets too. After routing, the script extracts the design with the
+platform's rules, scales the RC by 1.11 at the slow corner and 0.89 at the fast one, and times
+each corner in its own OpenROAD run with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty. The routing violations are those that detailed routing reports, and the antenna
+violations are those that ``check_antennas`` finds on the routed design.
+
+The routed block has 284 cells, 23 of them registers, in 3709 um2 (39% of the core). Hold repair
+after the clock tree inserted 20 buffers. A run costs about 3 minutes of wall time and 4.3
+CPU-minutes on two threads.
+
+===========================  ======  ======
+Slack (ns)                   slow    fast
+===========================  ======  ======
+setup, with recovery         3.952   5.051
+hold, with removal           0.554   0.196
+===========================  ======  ======
+
+The worst slack, 0.196 ns, is the hold check of the code register at the fast corner, and detailed
+routing and the antenna check leave no violation. With 0.1 ns of hold margin the first run met
+every check too, but its worst slack was 0.100 ns on the removal check from rst_n at the fast
+corner, so the margin was raised to keep clear of the extraction's spread.
+
 What the sign-off run showed
 ----------------------------
 
@@ -518,3 +550,156 @@ Runs that needed a second try
 - The first run-time table of the CI run failed on the stage's configuration, whose bench had not
   run; ``.ci/run`` prints the table for the converter-level configuration only, and the stage's
   configuration prints its own check times.
+- The row table's generator (``doc/rows.tcl``) failed on the CI run's values table: it split the
+  lines at every comma, while signoff quotes a field that holds one (the mismatch rows' "3sigma of
+  6 samples"), and it knew no netlist "configured", which signoff gives the project's own
+  commands. It now reads the table as CSV, labels the model, RTL and flow rows by what they read,
+  and names the power stage as extracted in the rows of benches whose cells say so, since signoff
+  calls any run schematic in which a cell is still a netlist. Its tests cover each case.
+
+Figures only from a settled window
+----------------------------------
+
+The converter's post script printed the mean of its window whatever the output did, so at the
+points where the loop oscillates near 22 MHz the accuracy rows read -0.01 to +1.92% and were met,
+on an output that swung by 97 to 238 mV. The post scripts of the converter and the load step now
+judge their own window before they give a figure. The window is the last 10 cycles of the
+converter run and the six cycles before the load step, and it counts as settled when all of these
+hold:
+
+================================================================  ===============  =====
+Check                                                             Printed as       Limit
+================================================================  ===============  ============
+mean over the second half of the window less that over the first  drift_mv         within 2 mV
+phase currents' sum against the load, over the window             load_error_pct   within 1%
+largest less smallest of the 10 ns means of the output            cycle_spread_mv  at most 4 mV
+================================================================  ===============  ============
+
+Each 10 ns mean holds two periods of the 200 MHz output ripple, so the ripple drops out of it,
+while a 22 MHz oscillation moves the means by most of its swing. At tt, code 60, 150 mA and 3.3 V
+the spread reads 1.6 mV, most of it from the 0.9 mV drift, and at code 45 and 75 mA it reads
+160 mV.
+
+These three figures are always printed. When any check fails, the script prints one line for each
+failed check in place of every other figure, for example "no figure: the output's cycle means
+span 160 mV". Such a line holds no equals sign, so signoff does not read it as a figure, and each
+row on a withheld figure stands as not measured. The load-step deck writes the output and the
+currents from 38 ns on, and its post script measures the undershoot, the shift and the drift that
+the deck's own measure lines gave before. Only the undershoot is withheld there. At tt the 75 mA
+state before the step moves by -13.5 mV with a spread of 23.8 mV, so the undershoot row (53 mV
+when it was read regardless) now stands as not measured.
+
+The power path of the drawn stage
+---------------------------------
+
+Extraction here is capacitance only, so the metal between the pins and the switches is in no
+simulated figure. It was counted by hand from ``layout/power_stage.tcl`` and the drawn positions
+that the script prints (``make layout``), with the kit's typical sheet resistances (Metal1
+0.110 ohm per square, Metal2 to Metal4 0.088). Each phase is 285 um long, with the VIN and GND
+pins only at the mirror axis, the high-side array from x = 1 to 102 um and the low-side array from
+x = 1 to 62 um, at the far end. A rail drawn as Metal1 to Metal4 in parallel is 0.0232 ohm per
+square. An array fed from one end of its own length L sees about L/3 of it, and the run from the
+array's end to the axis is taken whole.
+
+=====================================  ============================  ==========  ===========
+Path, per phase                        Drawn                          Squares     Resistance
+=====================================  ============================  ==========  ===========
+VIN pin to high-side source            6.05 um M1-M4, 183 + 101/3 um  35.8        0.83 ohm
+low-side source to GND pin             4.05 um M1-M4, 223 + 62/3 um   60.1        1.39 ohm
+high-side drain to SW pin              10 um Metal3, 101/3 um         3.4         0.30 ohm
+low-side drain to SW pin               10 um Metal3, 62/3 um          2.1         0.18 ohm
+=====================================  ============================  ==========  ===========
+
+The high-side path is 1.13 ohm and the low-side path 1.57 ohm per phase, against switches of about
+1.9 and 1.0 ohm. With the plan's 76 mA rms in each switch this costs about 2 x 0.076^2 x 2.70 =
+31 mW at 150 mA, which would take the converter's 64.8% at tt to about 58% and the 62.6% at
+ss_hot to about 56.5%, both under the specification's 60%. The switch-node track carries the
+phase's 75 mA average in 10 um of Metal3 (7.5 mA/um against the tech LEF's 2 mA/um, 3.75 times)
+and the GND rail about 48 mA in a stack rated for 28 mA (1.7 times). The count agrees with the
+review of the drawn stage. Every efficiency figure of the README and the datasheet leaves it out,
+and it stands in signoff/pending as power_path until the stage is redrawn with its rails on
+TopMetal1 and TopMetal2 beside the arrays.
+
+Where a converter run spends its time
+-------------------------------------
+
+A converter run at tt, code 60, 150 mA and 3.3 V costs 278 CPU-seconds on an idle machine for
+its 300 ns. Runs of 30 ns of the same deck, made by hand with one ngspice thread, show where it
+goes: 2044 time points (about 15 ps each, 13% rejected) at 3.5 iterations each, and 78% of the
+analysis time in the device loads of the controller's PSP and r3_cmc instances. The same 30 ns on
+the schematic stage cost 31 s against 26 s on the extraction, so the extraction's 450 capacitors
+are not the cost.
+
+========================================  ===============  ==========================================
+change, 300 ns unless stated              CPU time         effect on the figures
+========================================  ===============  ==========================================
+as built (gear, reltol 1e-3, 20 ps cap)   278 s            reference
+largest step 0.5 ns instead of 20 ps      261 s            ripple 10.0 mV against 10.6 mV
+capacitors under 0.2 fF dropped           285 s            none
+trtol 20                                  stopped          'timestep too small' at a pad diode at 3.8 ns
+trapezoidal rule, 30 ns                   38.6 s           17% fewer time points, against 40.4 s
+200 ns, window from 100 ns                about 190 s      ss_cold, ss_hot and ff_hot fail the settled
+                                                           checks (spread 6.8, 22.7 and 4.8 mV)
+========================================  ===============  ==========================================
+
+The step is set by the truncation error of the switching edges, not by the cap, and a shorter run
+leaves the slow corners unsettled, so the converter deck stays at 300 ns. The fault benches are
+different: with the clock stopped or a rail gone nothing switches for a microsecond, and the 20 ps
+cap held every step there. Their largest step is now 1 ns, and the clock-loss run at tt costs
+894 CPU-seconds, with its rows still met (peak +2.15%, restart at code 0).
+=======
+The real-number model
+---------------------
+
+``model/norphase.sv`` steps the coupled pair, the output capacitor and the type-III network
+between switching events, with at most 0.5 ns between steps. The ``model`` bench takes its
+figures from block runs at the same corner: switch resistances, edge delays, reverse conduction
+and drive charge from the extracted stage, the modulator's duty per volt of COMP and the
+comparator delay from the ramp generator loaded by both comparators, and the amplifier's gain and
+bandwidth in its network. At tt the model reads 63.9% at 3.3 V, 1.2 V and 150 mA against 64.8% on
+the transistors with the extracted stage, an error of 0.82 points.
+
+The model's loop is faster than the transistors'. From the same tones at the divider top (code 60,
+150 mA, tt) its gain from COMP to the output is:
+
+=========  ===========  ===============================
+Tone       Model        Transistors (extracted stage)
+=========  ===========  ===============================
+6 MHz      3.48         2.0
+14 MHz     1.81         1.0
+24 MHz     1.05         0.47
+40 MHz     0.57         0.20
+=========  ===========  ===============================
+
+The model's gain is 1.7 to 2.9 times the transistor figure, and the ratio grows with frequency.
+Its crossover therefore sits near 20 MHz against 12 MHz on transistors, and its least margin over
+codes 45 to 60 at tt is 35.7 degrees (code 60, 75 mA), where the transistor bench reads 57.6
+degrees at code 60 and 150 mA. The model's stage acts as its switch and winding resistances,
+about 1.2 ohm for the two phases, while the transistor stage acts as about 4 ohm in series with
+the 20 nF (see The loop was slower than the plan). The model takes the edge delays' dependence on
+the winding current from two DC loads in open loop, which gives the DC output resistance
+(1.47 ohm on the stage bench) but not the damping that the ZVS timing adds within a cycle. Until
+that is modelled, the model's margin is a pessimistic bound, and the model_stability row stays in
+``signoff/pending``. At ss_cold the model reads 46.1 degrees.
+
+The ripple against the inverse coupling k (3.3 V, 150 mA, model at tt) is written by the bench to
+``ripple_vs_k.txt`` in its run folder. It rises from 2.6 to 11.3 mV at code 60 as k goes from 0 to
+0.8, and from 6.2 to 22.4 mV at code 45, because the inverse coupling lowers the common-mode
+inductance that the output sees.
+
+The soft start has a floor near 0.45 V in the model
+---------------------------------------------------
+
+The start-up plot (``make plots``, the model at tt under the sequencer into 8 ohm, read from
+``tb/startup_trace_tb.sv``) shows the output jump to 0.43 V within 50 ns of the first code step and
+stay at 0.455 V until the code passes 23, where the code's target (0.46 V) meets it; from there
+the output follows the code to 1.2 V. Cause: the PWM pulse cannot be shorter than the comparator's
+delay (1.85 ns in the model at tt, 2.57 to 3.67 ns over the corners on the transistors) plus the
+driver's edge delays, so the least duty is about 14% and the least output about 0.45 V from
+3.3 V. Within the specified 0.90 to 1.20 V the duty is at least 25%, so regulation is not
+affected; the start-up is, since the first 23 codes of the soft start do not set the output. The
+transistor start-up runs stop at 621 ns at tt (see ``signoff/pending``, startup_time), so they do
+not yet show whether the transistors share the floor. Fix, not built yet: a comparator within its
+1 ns budget would lower the floor to about 0.2 V (0.7 ns of node-high time in 10 ns), and
+skipping pulses while the duty asked for is below the least one would remove it; until then the
+floor stands in ``signoff/pending`` as soft_start_floor.

@@ -188,6 +188,79 @@ row says so, and the part stands in ``signoff/pending``.
        (10.5 and 13.9 minutes), and the ss_hot and ff_hot runs reach their 60 minutes.
      - ``startup`` at every corner (in ``signoff/pending``).
 
+Review of the drawn stage
+-------------------------
+
+The drawn and extracted stage with the recompensated loop was run again from a clean clone, and
+its modulator was run alone. None of R24, R25, R27 or R29 is fixed in the design yet. Each stands
+in ``signoff/pending`` with its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R24
+     - The drawn power path's metal is in no figure: about 1.13 ohm on the high-side path and
+       1.57 ohm on the low-side path per phase, about 31 mW at 150 mA, with the switch-node track
+       at 3.75 times the Metal3 current density.
+     - serious
+     - Not built yet. The count is in the design notes (The power path of the drawn stage), and
+       the redraw with TopMetal1 and TopMetal2 rails beside the arrays is still to come.
+     - ``power_path`` in ``signoff/pending``; the count in ``doc/design_notes.rst``.
+   * - R25
+     - The loop's spread was put on the ZVS timing, but the modulator alone gives 1.68, 1.87 and
+       1.43 of duty per volt at tt, ss_hot and ff_hot against 2.02, 2.22 and 1.85 ideal, and the
+       measured stage gain holds whatever COMP does in the loop.
+     - serious
+     - Not built yet. The real-number model takes the modulator's loaded gain from its own block
+       run, and its COMP-to-output gain is compared with the transistor figure in the design notes.
+     - the model bench's modulator run; ``loop_stability``, ``light_load_oscillation`` in
+       ``signoff/pending``.
+   * - R26
+     - Rows were read as met on an output that oscillates, because the post script printed the
+       mean.
+     - serious
+     - The converter and load-step post scripts check drift (2 mV), load error (1%) and the span
+       of the 10 ns output means (4 mV) and print a reason in place of every figure when one fails.
+     - ``tests/post.test`` with oscillating, drifting and settled cases; ``accuracy``,
+       ``quiescent`` and ``undershoot`` now stand in ``signoff/pending`` with the reason.
+   * - R27
+     - The hv switches see 4.7 to 5.0 V, beyond their 3.3 V rating, and the pad diodes conduct
+       forward at every low-side edge.
+     - serious
+     - Not built yet. The closed-loop stress on the extraction is measured once by ``make
+       stress`` (4.69 V at tt, 4.64 V at ff_hot from VIN to the switch node at 3.6 V) and stated
+       in the datasheet.
+     - ``benches/stress.sp``; ``stress`` and ``reverse_conduction`` in ``signoff/pending``.
+   * - R28
+     - With VDDC gone, 10.4 uA still flows from VIN, because the BIAS_EN shifter latches.
+     - moderate
+     - Not built yet.
+     - ``supply_faults``, ``vddc_lost_input_current`` in ``signoff/pending``.
+   * - R29
+     - The start table was copied by hand from schematic-stage runs, and the tones start before
+       the loop-gain window.
+     - moderate
+     - Not built yet. The settle bench now runs the extracted stage, but the table was not written
+       again.
+     - ``settled_table`` in ``signoff/pending``; the drift rows.
+   * - R30
+     - The sign-off outgrew its machine: 1007 CPU-minutes in the finished runs, and five runs
+       voided by their limits.
+     - serious
+     - The fault runs' step is capped at 1 ns instead of 20 ps, so the clock-loss run costs
+       about 15 CPU-minutes where its idle microsecond used to dominate; the start-up runs stop at
+       40 minutes once they can no longer finish; the loop-gain bench has 60 minutes, twice its
+       loaded time. A converter run costs 4.6 CPU-minutes at tt unloaded, the same on the
+       schematic stage, because the time goes to the controller's device evaluations, not the
+       extraction's capacitors.
+     - CI's run-time table and wall time.
+
 Cases of the second review
 --------------------------
 

@@ -3,11 +3,19 @@
 
 # read the arguments
 if {[llength $argv] < 2} {
-    puts stderr "usage: tclsh tb/icarus.tcl TOP SOURCE..."
+    puts stderr "usage: tclsh tb/icarus.tcl TOP \[-IFOLDER\] SOURCE..."
     exit 2
 }
 set top [lindex $argv 0]
-set sources [lrange $argv 1 end]
+set sources {}
+set includes {}
+foreach argument [lrange $argv 1 end] {
+    if {[string match -I* $argument]} {
+        lappend includes $argument
+    } else {
+        lappend sources $argument
+    }
+}
 if {[info exists env(SIGNOFF_DIR)]} {
     set folder $env(SIGNOFF_DIR)
 } else {
@@ -18,7 +26,7 @@ set image [file join $folder $top.vvp]
 
 # compile
 puts "compiling $top"
-if {[catch {exec iverilog -g2012 -Wall -s $top -o $image {*}$sources 2>@1} message]} {
+if {[catch {exec iverilog -g2012 -Wall {*}$includes -s $top -o $image {*}$sources 2>@1} message]} {
     if {![file exists $image]} {
         puts stderr "iverilog failed: $message"
         exit 1

@@ -3,22 +3,12 @@
 
 module sequencer_tb;
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       en = 1'b0;
-    logic       power_ok = 1'b1;
-    logic [5:0] target = 6'd60;
-    logic       bias_en, drv_en, ready;
-    logic [5:0] code;
+    `include "tb/model_harness.svh"
 
     int failures = 0;
     int checks = 0;
     logic [5:0] code_before;
     logic       allow_drop = 1'b0;
-
-    sequencer dut (.*);
-
-    always #5 clk = ~clk;
 
     task automatic check(input bit condition, input string what);
         checks++;
@@ -79,9 +69,29 @@ module sequencer_tb;
         end
     endtask
 
+    // let the output settle, then check it against the code's target
+    task automatic check_output(input int settle, input real band, input string what);
+        cycles(settle);
+        check(vout > 0.02 * code - band && vout < 0.02 * code + band,
+              $sformatf("%s: %.3f V against %.3f V", what, vout, 0.02 * code));
+    endtask
+
+    // follow the output through a rising ramp, against the code of the step before
+    task automatic track_ramp(input logic [5:0] last, input real band, output real worst);
+        worst = 0.0;
+        while (code != last) begin
+            @(posedge clk);
+            #1;
+            if (code >= 6'd20 && $abs(vout - 0.02 * code) > worst) worst = $abs(vout - 0.02 * code);
+        end
+        check(worst < band, $sformatf("output within %.0f mV of the ramp, worst %.1f mV", 1000.0 * band, 1000.0 * worst));
+    endtask
+
     int taken, fast, slow;
+    real worst, before_drop;
 
     initial begin
+        $timeformat(-9, 1, "", 0);
         $display("sequencer testbench: power-up");
         cycles(3);
         check(!bias_en && !drv_en && code == 0 && !ready, "all low in reset");
@@ -102,6 +112,7 @@ module sequencer_tb;
         check(code == 60, "code reaches the target 60");
         cycles(1);
         check(ready, "ready at the target");
+        check_output(150, 0.024, "output within 2% of 1.2 V");
 
         $display("sequencer testbench: target change while on");
         target = 6'd50;
@@ -109,6 +120,7 @@ module sequencer_tb;
         check(!ready, "ready drops on a new target");
         wait_code(6'd50, 30, taken);
         check(taken >= 18, "target 50 reached one code at a time");
+        check_output(150, 0.02, "output within 2% of 1.0 V");
         target = 6'd55;
         wait_code(6'd55, 40, taken);
         cycles(1);
@@ -131,6 +143,8 @@ module sequencer_tb;
         check(taken >= 115, "code steps down one at a time");
         cycles(2);
         check(!drv_en && !bias_en, "drv_en and bias_en fall after the code reaches 0");
+        cycles(100);
+        check(vout < 0.05, $sformatf("output discharged after power-down, %.3f V", vout));
 
         $display("sequencer testbench: en toggled during the rising ramp");
         en = 1'b1;
@@ -152,21 +166,27 @@ module sequencer_tb;
         wait_code(6'd60, 200, taken);
 
         $display("sequencer testbench: power_ok falls while on");
+        check_output(100, 0.024, "output at 1.2 V before the VIN dip");
         #3;
-        power_ok = 1'b0;
+        before_drop = vout;
+        vin = 2.5;
         #0.5;
+        check(!power_ok, "power_ok falls with VIN below its threshold");
         check(!drv_en, "drv_en drops at once when power_ok falls");
         allow_drop = 1'b1;
         cycles(4);
         check(code == 0 && !drv_en && bias_en, "code returns to 0, bias stays on");
+        check(vout < before_drop - 0.05, $sformatf("output falls once the switches stop, %.3f V", vout));
         cycles(10);
         check(!drv_en, "drv_en stays low while power_ok is low");
-        power_ok = 1'b1;
+        vin = 3.3;
         cycles(3);
         allow_drop = 1'b0;
         wait_code(6'd1, 20, taken);
         check(drv_en, "soft start begins again from code 0");
-        wait_code(6'd60, 200, taken);
+        // The ramp moves 20 mV every two cycles, and the output trails it by about three codes.
+        track_ramp(6'd60, 0.08, worst);
+        check_output(150, 0.024, "output back within 2% of 1.2 V after the restart");
 
         $display("sequencer testbench: power_ok falls during the ramp");
         en = 1'b0;
@@ -175,13 +195,13 @@ module sequencer_tb;
         en = 1'b1;
         wait_code(6'd25, 200, taken);
         #2;
-        power_ok = 1'b0;
+        vin = 2.5;
         #0.5;
         check(!drv_en, "drv_en drops at once during the ramp");
         allow_drop = 1'b1;
         cycles(4);
         check(code == 0, "code returns to 0 during the ramp");
-        power_ok = 1'b1;
+        vin = 3.3;
         cycles(3);
         allow_drop = 1'b0;
         wait_code(6'd60, 250, taken);
@@ -190,9 +210,9 @@ module sequencer_tb;
         $display("sequencer testbench: power_ok dip shorter than a clock period");
         @(posedge clk);
         #1;
-        power_ok = 1'b0;
+        vin = 2.5;
         #8;
-        power_ok = 1'b1;
+        vin = 3.3;
         check(!drv_en, "a dip between two clock edges drops drv_en");
         allow_drop = 1'b1;
         cycles(4);
@@ -206,11 +226,11 @@ module sequencer_tb;
         en = 1'b0;
         wait_code(6'd0, 200, taken);
         cycles(3);
-        power_ok = 1'b0;
+        vin = 2.5;
         en = 1'b1;
         cycles(60);
         check(bias_en && !drv_en && code == 0, "no drive without power_ok");
-        power_ok = 1'b1;
+        vin = 3.3;
         wait_code(6'd1, 20, taken);
         check(drv_en, "drive starts once power_ok rises");
 

@@ -24,13 +24,14 @@ proc converter::figures {table} {
         error "code $code gives no target"
     }
 
-    # output level, ripple and drift
+    # output level, ripple, drift and the spread of the cycle means
     # The drift is the mean over the last five cycles less that over the first five.
     set vout [measure::column $table v(vout)]
     set mean_out [measure::mean $times $vout $start $stop]
     lassign [measure::extremes $times $vout $start $stop] low high
     set middle [expr {$start + 0.5 * $cycles * $period}]
     set drift [expr {[measure::mean $times $vout $middle $stop] - [measure::mean $times $vout $start $middle]}]
+    set spread [measure::span [measure::cycle_means $times $vout $start $period $cycles]]
 
     # power in from the three supplies, power out into the load
     # Each source current is taken as flowing into its positive terminal, as ngspice reports it.
@@ -79,6 +80,7 @@ proc converter::figures {table} {
         vout_error_pct [expr {100.0 * ($mean_out - $target) / $target}] \
         ripple_mv [expr {1000.0 * ($high - $low)}] \
         drift_mv [expr {1000.0 * $drift}] \
+        cycle_spread_mv [expr {1000.0 * $spread}] \
         load_error_pct [expr {100.0 * ($i1 + $i2 - $i_load) / $i_load}] \
         phase_imbalance_pct [expr {100.0 * abs($i1 - $i2) / $share}] \
         phase1_ma [expr {1000.0 * $i1}] \
@@ -140,11 +142,18 @@ proc converter::shift {times first second vin start stop} {
     return [expr {360.0 * $total / $count / $period}]
 }
 
+# lines to print for one table, the figures only from a settled run
+proc converter::report {table} {
+    set figures [converter::figures $table]
+    set reasons [measure::unsettled [dict get $figures drift_mv] [dict get $figures load_error_pct] \
+        [dict get $figures cycle_spread_mv]]
+    return [measure::judged $figures {drift_mv load_error_pct cycle_spread_mv} $reasons]
+}
+
 # report the figures of a run folder
 if {[info exists argv0] && [file tail $argv0] eq "converter.tcl"} {
     set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-    set figures [converter::figures [measure::table [file join $folder converter.txt]]]
-    dict for {name value} $figures {
-        measure::report $name $value
+    foreach line [converter::report [measure::table [file join $folder converter.txt]]] {
+        puts $line
     }
 }

@@ -176,7 +176,83 @@ proc measure::settle {times values start stop final band} {
     return [expr {$last_out - $start}]
 }
 
-# print one figure as signoff reads it
+# means of consecutive cycles from a start time
+proc measure::cycle_means {times values from period count} {
+    set means {}
+    for {set k 0} {$k < $count} {incr k} {
+        set begin [expr {$from + $k * $period}]
+        lappend means [measure::mean $times $values $begin [expr {$begin + $period}]]
+    }
+    return $means
+}
+
+# largest value of a list less its smallest
+proc measure::span {values} {
+    if {[llength $values] == 0} {
+        error "no values to span"
+    }
+    set sorted [lsort -real $values]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
+# limits of a settled output
+namespace eval measure {
+    variable drift_limit_mv 2.0
+    variable load_error_limit_pct 1.0
+    variable spread_limit_mv 4.0
+}
+
+# list why a run is not settled, nothing when it is
+proc measure::unsettled {drift_mv load_error_pct spread_mv} {
+    variable drift_limit_mv
+    variable load_error_limit_pct
+    variable spread_limit_mv
+    foreach value [list $drift_mv $load_error_pct $spread_mv] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "'$value' is not a number"
+        }
+    }
+    set reasons {}
+    if {!(abs($drift_mv) <= $drift_limit_mv)} {
+        lappend reasons [format "the output's mean moves by %+.3g mV from the first half of the window to the second" $drift_mv]
+    }
+    if {!(abs($load_error_pct) <= $load_error_limit_pct)} {
+        lappend reasons [format "the phase currents' sum misses the load by %+.3g%%" $load_error_pct]
+    }
+    if {!($spread_mv <= $spread_limit_mv)} {
+        lappend reasons [format "the output's cycle means span %.3g mV" $spread_mv]
+    }
+    return $reasons
+}
+
+# one figure as signoff reads it
+proc measure::line {name value} {
+    return [format "%s = %.6g" $name $value]
+}
+
+# print one figure
 proc measure::report {name value} {
-    puts [format "%s = %.6g" $name $value]
+    puts [measure::line $name $value]
+}
+
+# give the evidence, then either the other figures or the reasons that withhold them
+# A withheld figure leaves its row unmet, and the reason lines hold no equals sign, so that
+# signoff never reads one of them as a figure.
+proc measure::judged {figures evidence reasons} {
+    set lines {}
+    foreach name $evidence {
+        lappend lines [measure::line $name [dict get $figures $name]]
+    }
+    if {[llength $reasons] > 0} {
+        foreach reason $reasons {
+            lappend lines "no figure: $reason"
+        }
+        return $lines
+    }
+    dict for {name value} $figures {
+        if {$name ni $evidence} {
+            lappend lines [measure::line $name $value]
+        }
+    }
+    return $lines
 }

@@ -35,52 +35,63 @@ the bias, ramps the DAC code as a soft start and back down at power-down.
 
 The converter regulates with both phases interleaved at code 60, 150 mA and 3.3 V at every corner,
 on the drawn and extracted power stage: efficiency 62.6 to 64.8%, output error -0.31 to +0.60%,
-ripple 8.6 to 11.6 mV, imbalance 1.5 to 3.6%. The stage is drawn by layout/power_stage.tcl from the
-kit's Magic device generators (60,435 um2, both phases mirrored about a common axis,
-doc/power_stage_layout.png) and is clean in DRC and LVS. Its pad clamps sit in the bench network
-as the pad ring, and its hold timeouts are 1 ns MOS timers. The loop-gain bench subtracts a run
-without tones from the run with them, and the closed-loop decks start from a table of each
-corner's settled state.
+ripple 8.6 to 11.6 mV, imbalance 1.5 to 3.6%. None of these efficiency figures counts the drawn
+stage's rail and track metal, about 1.13 ohm on the high-side path and 1.57 ohm on the low-side
+path per phase, which would take them to about 58% at tt and 56.5% at ss_hot
+(doc/design_notes.rst, The power path of the drawn stage). The stage is drawn by
+layout/power_stage.tcl from the kit's Magic device generators (60,435 um2, doc/power_stage_layout.png)
+and is clean in DRC and LVS. The sequencer goes through the stock OpenROAD flow with no negative
+slack and no routing violation.
 
 The loop is the principal open fault. It reads 57.6 degrees at 12 MHz at tt, but 22 degrees at
 ff_hot, 10 degrees at code 45, a crossover below 6 MHz at ss, and it oscillates near 22 MHz at
-75 mA at the low codes and at code 45 with 3.6 V. The power stage's gain from COMP to the output moves by about 3
-over the corners and more over load, because its ZVS timing makes the duty depend on the winding
-current, and no fixed network covers that spread. The start-up runs at tt and ss_cold stop with
-"timestep too small" at the stage's low-side hold device. Every specification row not met, and
-every part not built yet, is listed with its reason in signoff/pending, which CI prints;
-doc/design_notes.rst has the design failures met on the way, doc/design_review.rst the review's
-findings with the tests that cover them, and doc/datasheet.rst the functions and figures.
+75 mA at the low codes and at code 45 with 3.6 V. The converter and load-step post scripts now
+judge their own window (drift, load error and the span of the 10 ns output means) and give no
+figure from a window that moves, so the accuracy, controller-current and undershoot rows stand
+unmet with the size of what moved. The switches see 4.69 V from VIN to the switch node at 3.6 V,
+beyond their 3.3 V rating. Every specification row not met, and every part not built yet, is
+listed with its reason in signoff/pending, which CI prints. doc/datasheet.rst is the user guide
+with every row's figure, doc/design_notes.rst has the design failures met on the way, and
+doc/design_review.rst the review's findings with the tests that cover them.
+
+The whole CI run (`.ci/run`) of tree f31e816 on a clean clone, with an empty HOME on 8 cores, took
+4577 s and ended SIGNOFF OPEN for the converter configuration (everything that failed is in
+signoff/pending) and SIGNOFF PASS for the power stage configuration, after 155 project tests had
+passed. Its converter-level runs took 430 CPU-minutes by the table that CI prints (242 for the 56
+converter runs of 3.5 to 5.0 minutes each, 74 for the five loop-gain runs, 59 for the four supply
+faults), the start-up runs at ss_hot and ff_hot 80 more until their 40-minute limit stopped them,
+the model bench 11 CPU-minutes over its four corners (4.5 at tt), the OpenROAD flow 2.1 minutes and
+the power stage configuration 3 minutes: about 530 CPU-minutes in all. The figures of the table
+below, and of the datasheet's row table, were read again on that run unless their run says
+otherwise.
 
 Each figure below names its run. "extracted" means the closed loop or the stage ran on Magic's
 extraction of the drawn stage (capacitance only, fingers merged by layout/merge_fingers.tcl);
-"schematic" means the stage ran from cells/power_stage.spice. "CI run" is `make test` on a clean
-clone of this tree, whose reports are build/signoff/norphase/report.json and
-build/signoff/power_stage/report.json.
+"schematic" means the stage ran from cells/power_stage.spice. "signoff sim" runs were made in this
+tree with the command shown.
 
 | figure | result | run |
 |---|---|---|
-| efficiency, code 60, 150 mA, 3.3 V | 64.8% at tt, 62.6% at ss_hot, 64.7% at ss_cold, 64.3% at ff_hot (limit 60%, stretch 72%), extracted | CI run, bench converter |
-| output error, same point | -0.31% at tt, -0.31 to +0.60% over the corners (limit 2.5%), extracted | CI run, bench converter |
-| output error at 75 mA, codes 45, 53, 60 | -0.01 to +1.92% over the corners and mismatch samples (limit 2.5%), but read as the mean of an oscillating output at codes 45 and 53, extracted | CI run, bench converter |
-| ripple, 150 mA, 3.0 and 3.6 V, codes 45 and 60 | 10.4 to 19.4 mV at 3.0 V except ss_hot at code 60 (46.7 mV); 137 to 161 mV at code 45 and 3.6 V (limit 20 mV), extracted | CI run, bench converter |
-| phase imbalance over six mismatch samples at tt | 0.08 to 14.8% (project row as 3 sigma about the mean, limit 15%), extracted | CI run, bench converter |
-| controller current from VDDC, code 60, 75 mA, tt | 704 uA (limit 900 uA), extracted | CI run, bench converter |
-| loop phase margin by injection, code 60, 150 mA | 57.6 degrees at 12.0 MHz at tt, 22.0 degrees at 18.2 MHz at ff_hot, crossover below 6 MHz at ss (limit 45 degrees); 10.3 degrees at code 45 at tt, extracted | CI run, bench loop_gain |
-| undershoot, 75 to 150 mA in 5 ns | 53 mV at tt, 71 to 95 mV over the corners (limit 150 mV), read on an output that still moves by 13 to 55 mV before the step, extracted | CI run, bench load_step |
-| shutdown current from VIN | 0.12 uA at ff_hot (limit 3 uA), extracted | CI run, bench shutdown |
-| power stage alone, 3.3 V, 150 mA, duty for 1.2 V | 65.10% at tt (extracted); 64.86% at tt, 61.83% at ss_hot, 64.23% at ff_hot (schematic; the ss_hot and ff_hot runs were made in a separate copy of the tree with the same stage, and not made again in this one) | `signoff sim signoff/power_stage.toml power_stage --corner tt`; `signoff sim benches/blocks.toml power_stage --at losses=1` |
-| low side below ground per edge | 355 ps at tt in the closed loop (extracted), 205 ps in the open-loop stage (schematic), against 100 ps | CI run, bench converter; block bench |
-| hold timeout, forced hard switching at 600 mA | timer 1.14 ns at tt, 1.66 ns at ss_hot (both runs made in a separate copy of the tree with the same stage); the high side turns on with its node still near -0.9 V, schematic | `signoff sim benches/blocks.toml power_stage_hard --corner C` |
-| peak stress, 3.3 V, 150 mA, tt | VIN to switch node 4.33 V, high-side gate to switch node 4.03 V, low-side gate to switch node 3.60 V, above the hv devices' 3.3 V rating, schematic (run made in a separate copy of the tree with the same stage) | `signoff sim benches/blocks.toml power_stage --at losses=1` |
-| error amplifier phase margin in its network | 51.7 to 57.0 degrees over the corners, schematic | `signoff sim signoff/norphase.toml error_amp_ac --corner C` |
-| 3 ns VIN dip to 2.5 V at 3.6 V, tt | drivers back 116 ns after the dip at code 0, output peak +1.86%; the run then stops at 336 ns with "timestep too small", extracted | CI run, bench supply_faults |
-| power stage layout | 60,435 um2, DRC and LVS clean, the planted floating-gate fault caught by LVS | CI run, configuration power_stage |
+| efficiency, code 60, 150 mA, 3.3 V | 64.8% at tt, 64.7% at ss_cold, 62.6% at ss_hot, 64.3% at ff_hot (limit 60%, stretch 72%), extracted, power path metal not counted | `signoff sim signoff/norphase.toml converter --corner C --at code=60 --at iload_ma=150 --at vin=3.3` |
+| output error, same point | -0.31% at tt, -0.31 to +0.60% over the corners (limit 2.5%), extracted | same runs |
+| output at 75 mA, codes 45, 53, 60 | no figure: at tt and code 45 the 10 ns means span 160 mV (an oscillation of about 190 mV), at tt and code 60 they span 4.2 mV against the 4 mV check, extracted | `signoff sim ... converter --corner tt --at iload_ma=75 --at code=N` |
+| controller current, code 60, 75 mA, tt | no figure (same run as above); 709 uA at code 60 and 150 mA (limit 900 uA), extracted | same runs |
+| undershoot, 75 to 150 mA in 5 ns | no figure: the 75 mA state before the step moves by -13.5 mV at tt; 53 mV when read regardless (limit 150 mV), extracted | `signoff sim ... load_step --corner tt` |
+| power stage alone, 3.3 V, 150 mA, duty for 1.2 V | 65.10% at tt, 62.04% at ss_hot, 64.75% at ff_hot (limit 60%), extracted | `signoff run signoff/power_stage.toml` |
+| peak stress, 3.6 V, code 60, 150 mA | VIN to switch node 4.69 V at tt and 4.64 V at ff_hot, high-side gate to drain 4.61 and 4.57 V, both gates 3.63 V to source, against the hv devices' 3.3 V rating, extracted | `make stress` |
+| low side below ground per edge | 355 ps at tt in the closed loop, against 100 ps, extracted | converter run above |
+| clock stopped for 1 us at 3.6 V, tt | restart at code 0, output peak +2.15% (limit 3%), extracted | `signoff sim ... clock_loss --corner tt` |
+| model against transistors, 3.3 V, 1.2 V, 150 mA, tt | 63.9% in the model against 64.8% on the transistors, 0.82 points apart (limit 3), model | `signoff sim signoff/norphase.toml model --corner tt` |
+| least model phase margin, codes 45 to 60, 150 and 75 mA | 35.7 degrees at tt, 34.3 at ff_hot, 46.1 at ss_cold, 52.6 at ss_hot (limit 45 degrees), unmet, model | model runs above, each corner |
+| sequencer testbench around the model | 3358 checks, 0 failures; the planted soft-start fault gives 1 failure | `signoff sim signoff/norphase.toml sequencer` |
+| sequencer through OpenROAD | worst slack +0.196 ns (hold, fast corner) with a 5% derate, 0 routing and antenna violations, 284 cells on a 140 um die | `signoff sim signoff/norphase.toml sequencer_flow` |
+| power stage layout | 60,435 um2, DRC and LVS clean, the planted floating-gate fault caught by LVS | `signoff run signoff/power_stage.toml` |
 
 ## Use
 
 You need the sign-off command `signoff` on the PATH, with ngspice 45 (with OSDI and d_cosim),
-Icarus Verilog 13, Magic, netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a
+Icarus Verilog 13, Magic, netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP
+SG13G2 kit under `$PDK_ROOT`; `make plots` also needs gnuplot (Debian's gnuplot-nox). Only a
 last line of SIGNOFF PASS from `signoff run` means the design is signed off; SIGNOFF OPEN means
 that what failed is on the pending list.
 
@@ -102,6 +113,11 @@ Other targets:
 | `make settled` | runs each corner's closed loop for 1 us and writes benches/settled.inc, the decks' start table; rerun it whenever a cell changes |
 | `make blocks` | runs the reference DAC, the hard-switched stage and the open-loop stage with its loss split, at typical |
 | `make plot` | writes doc/power_stage_layout.png from the drawn stage |
+| `make stress` | runs the closed loop at 3.6 V and 150 mA at tt and ff_hot and prints the switches' peak voltages |
+| `make sweep` | runs the converter at 50, 100 and 150 mA at 3.0, 3.3 and 3.6 V at tt, for the efficiency curve |
+| `make plots` | writes the datasheet's efficiency, loop-gain, load-step and ripple-against-k plots with gnuplot, from the sweep and a whole sign-off run, and the start-up plot from the model under the sequencer |
+| `make rows` | writes doc/rows.rst, the datasheet's table of every row, from a whole sign-off run |
+| `make flow` | places and routes the sequencer through the stock OpenROAD flow in build/flow and prints its worst slack and routing violations |
 
 ## Layout of the tree
 
@@ -110,7 +126,9 @@ Other targets:
 | cells/ | one SPICE subcircuit per block, and the top level norphase.spice |
 | benches/ | ngspice decks of the whole converter, the fault benches, the block benches under blocks/, the settled-state table, and the Tcl post scripts under post/ |
 | layout/ | the Magic Tcl script that draws the power stage, its plot script, and the finger merge of its extraction |
-| rtl/, tb/ | the sequencer and its Icarus testbenches, and the d_cosim wrapper |
+| rtl/, tb/ | the sequencer, its Icarus testbenches, the model's start-up trace, and the d_cosim wrapper |
+| model/ | the real-number SystemVerilog model and its tt parameters, written by the model bench |
+| flow/ | the sequencer's OpenROAD configuration, constraints and flow script |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| tests/ | tests of the post scripts and the netlist merge, the planted faults under faults/ |
-| doc/ | the design review table, the design notes and the layout plot |
+| tests/ | tests of the post scripts, the model bench, the flow script, the plots and row table and the netlist merge; the planted faults under faults/ |
+| doc/ | the datasheet, the design review table, the design notes, the plots with their generator doc/plots.tcl, and the row table with its generator doc/rows.tcl |
