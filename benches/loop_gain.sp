@@ -26,19 +26,19 @@ alterparam hot = $&hot
 reset
 
 * run without the tones, keeping both sides of the injection over the last 500 ns
-save v(vout) v(sense)
+save v(vout) v(sense) v(xdut.comp) v(xdut.pwm1) v(xdut.pwm2) v(sw1) v(sw2) v(vin) v(vddc)
 tran 20p 550n 50n
-linearize v(vout) v(sense)
+linearize v(vout) v(sense) v(xdut.comp) v(xdut.pwm1) v(xdut.pwm2) v(sw1) v(sw2) v(vin) v(vddc)
 set wr_singlescale
 set wr_vecnames
-wrdata loop_quiet.txt v(vout) v(sense)
+wrdata loop_quiet.txt v(vout) v(sense) v(xdut.comp) v(xdut.pwm1) v(xdut.pwm2) v(sw1) v(sw2) v(vin) v(vddc)
 
 * run again with the tones
 alterparam tone = 4m
 reset
-save v(vout) v(sense)
+save v(vout) v(sense) v(xdut.comp) v(xdut.pwm1) v(xdut.pwm2) v(sw1) v(sw2) v(vin) v(vddc)
 tran 20p 550n 50n
-linearize v(vout) v(sense)
-wrdata loop_tones.txt v(vout) v(sense)
+linearize v(vout) v(sense) v(xdut.comp) v(xdut.pwm1) v(xdut.pwm2) v(sw1) v(sw2) v(vin) v(vddc)
+wrdata loop_tones.txt v(vout) v(sense) v(xdut.comp) v(xdut.pwm1) v(xdut.pwm2) v(sw1) v(sw2) v(vin) v(vddc)
 .endc
 .end

@@ -238,8 +238,18 @@ if {[catch {
                 foreach frequency $tones {
                     set file [file join $folder tone_${code}_${load}_[expr {round($frequency / 1e6)}].txt]
                     model_run $image {*}$common +tone_mv=4 +tone_mhz=[expr {$frequency / 1e6}] +out=$file
-                    lappend rows [model::tone $quiet [measure::table $file] $frequency]
+                    set table [measure::table $file]
+                    lappend rows [model::tone $quiet $table $frequency]
                     file delete $file
+                    # the loop's terms at code 60 at the transistor bench's tones
+                    set mhz [expr {round($frequency / 1e6)}]
+                    if {$code == 60 && $mhz in {6 14 24 40}} {
+                        foreach term {amplifier modulator drivers plant} {magnitude phase} \
+                                [lrange [model::terms $quiet $table $frequency $vin] 1 end] {
+                            report model_split_${term}_${mhz}mhz_${load}ma $magnitude
+                            report model_split_${term}_phase_${mhz}mhz_${load}ma $phase
+                        }
+                    }
                 }
                 # refine with tones on the 2 MHz grid between the two around the crossover
                 lassign [model::bracket $rows] low high

@@ -403,7 +403,9 @@ assumed 6.7 through the coupled pair's overdamped resonance, which puts 5.3 at 6
 behaves as about 4 ohm in series with the 20 nF instead of 1 ohm, because the ZVS timing makes the
 duty depend on the winding current (a smaller valley current swings the node later), which damps
 the output like a series resistance. From COMP the output then falls as about 12 MHz / f across
-the tones, with about 4 ns of delay in all.
+the tones, with about 4 ns of delay in all. The loop's split into its terms (see The loop's terms,
+and three attempts at the model's margin) later showed that this reading holds what COMP does in
+the loop: the stage's terms agree with the model's, and the difference is the modulator's.
 
 A first redesign on the plan's model (R2 16 kohm and R3 40 kohm in rppd, C1 4 pF, C2 0.1 pF,
 C3 0.2 pF) read 48.6 degrees at 13.6 MHz at tt. Its gain rose to 1.35 at 24 MHz, because the input
@@ -674,18 +676,88 @@ Tone       Model        Transistors (extracted stage)
 The model's gain is 1.7 to 2.9 times the transistor figure, and the ratio grows with frequency.
 Its crossover therefore sits near 20 MHz against 12 MHz on transistors, and its least margin over
 codes 45 to 60 at tt is 35.7 degrees (code 60, 75 mA), where the transistor bench reads 57.6
-degrees at code 60 and 150 mA. The model's stage acts as its switch and winding resistances,
-about 1.2 ohm for the two phases, while the transistor stage acts as about 4 ohm in series with
-the 20 nF (see The loop was slower than the plan). The model takes the edge delays' dependence on
-the winding current from two DC loads in open loop, which gives the DC output resistance
-(1.47 ohm on the stage bench) but not the damping that the ZVS timing adds within a cycle. Until
-that is modelled, the model's margin is a pessimistic bound, and the model_stability row stays in
-``signoff/pending``. At ss_cold the model reads 46.1 degrees.
+degrees at code 60 and 150 mA. At ss_cold the model reads 46.1 degrees. The split of the loop into
+its terms (next section) shows where the difference lies: in the modulator as the loop drives it,
+not in the stage.
 
 The ripple against the inverse coupling k (3.3 V, 150 mA, model at tt) is written by the bench to
 ``ripple_vs_k.txt`` in its run folder. It rises from 2.6 to 11.3 mV at code 60 as k goes from 0 to
 0.8, and from 6.2 to 22.4 mV at code 45, because the inverse coupling lowers the common-mode
 inductance that the output sees.
+
+The loop's terms, and three attempts at the model's margin
+----------------------------------------------------------
+
+The loop-gain bench now also saves COMP, both PWM signals, both switch nodes, VIN and VDDC, and its
+post script prints the loop as four terms at each tone: sense to COMP (the amplifier in its
+network), COMP to the PWM duty (the modulator), the PWM duty to the switch nodes' duty over VIN
+(drivers and switches, with the winding current's IR drop and edge timing), and the nodes' duty to
+the output. The model bench prints the same four terms from the model at code 60, read from the
+model's running integrals of its PWM signals and switch nodes. At tt, code 60, 150 mA and 3.3 V
+(transistors: the loop_gain bench on the extracted stage through ``signoff sim``, its deck copied
+once more to save the ramps and the clock; model: ``model/norphase.sv`` with the tt parameters in
+``model/norphase_params.svh``), magnitude at phase in degrees:
+
+=====  =============  =============  ==============  ==============  ==============
+Tone   Side           Sense to COMP  COMP to PWM /V  PWM to node     Node to output
+=====  =============  =============  ==============  ==============  ==============
+6      transistors    0.840 at 164   0.896 at -7     0.586 at -40    3.65 at -19
+6      model          0.828 at 166   1.573 at 2      0.569 at -38    3.88 at -24
+14     transistors    0.894 at 150   0.935 at -11    0.261 at -27    4.12 at -64
+14     model          0.818 at 160   1.597 at 4      0.242 at 5      4.69 at -104
+24     transistors    0.825 at 125   0.925 at -18    0.288 at 12     2.16 at -126
+24     model          0.802 at 148   1.557 at -13    0.347 at 32     1.95 at -142
+40     transistors    0.633 at 99    0.897 at -29    0.475 at 13     0.67 at -155
+40     model          0.759 at 126   1.463 at -1     0.815 at 33     0.48 at 174
+=====  =============  =============  ==============  ==============  ==============
+
+The amplifier and the two stage terms agree within about 15% in magnitude below 40 MHz. The
+modulator does not: in the loop it gives 0.90 to 0.94 of duty per volt of COMP, against 1.57 in
+the model and 1.68 on the modulator bench, where COMP comes from a source through 100 ohm. The
+saved waveforms show why. Each ramp's reset (0.81 V to 0.30 V in about 0.3 ns, 0.4 ns after its
+clock edge) turns on the COMP-side device of its comparator's input pair, whose gate charge comes
+from COMP: COMP falls by about 38 mV within 0.4 ns and recovers over about 2 ns. Phase 1's ramp
+crosses COMP at 530.5 ns, 0.2 ns before phase 2's reset at 530.7 ns, and its PWM falls at 532.2 ns.
+At code 60 and 150 mA every crossing lies within a few tenths of a nanosecond of the other phase's
+reset, so the kick adds 38 mV of overdrive while the comparator is still deciding, and the trip is
+drawn toward the reset's fixed time: the duty follows COMP at about 0.57 of its bench gain. The
+modulator term also lags by 11 to 29 degrees at 14 to 40 MHz, and the amplifier term by 10 to 27
+degrees more than the model's. A lower code or a lighter load moves the crossing earlier, away
+from the other reset, so the modulator's gain rises toward its bench figure, which is why the
+loop oscillates at 75 mA at the low codes and at code 45 with 3.6 V (light_load_oscillation in
+``signoff/pending``). The stage is not the cause: the earlier reading of a 4 ohm stage came from
+dividing the loop gain by an AC run of the amplifier with the ramps held at DC.
+
+Three changes to the model were tried against model_stability, each run over codes 45, 53 and 60
+at 150 and 75 mA at tt with the tt parameters (a trial copy of the model, not kept):
+
+1. A 38 mV step down of COMP at each phase's clock edge, the comparator still ideal with its fixed
+   delay: the least margin fell from 35.7 to 8.4 degrees (code 60, 75 mA) and |T| at 6 MHz
+   (code 60, 150 mA) rose from 2.88 to 3.99, away from the transistors' 1.61. An ideal comparator
+   has decided before the kick, and a crossing after it rides COMP's recovery, whose rising slope
+   takes from the ramp's and raises the gain.
+2. A comparator that trips when the integral of its overdrive since the crossing reaches that of
+   a clean ramp over its measured delay, without the kick: the least margin rose to 39.0 degrees
+   (code 60, 75 mA), and |T| was 2.82, 1.46, 0.84 and 0.43 at the four tones, no nearer the
+   transistors.
+3. The integrating comparator with the 38 mV kick: the least margin fell to 26.5 degrees and |T|
+   at 6 MHz rose to 3.24. In the model the clock edges fall exactly at 0 and 5 ns, so its
+   crossings at code 60 straddle the kick instead of leading it by 0.2 ns as on transistors.
+
+A run with the modulator's gain set to the loop's 0.92 per volt (not a block figure, read from one
+closed loop) gave |T| of 1.66, 0.85, 0.49 and 0.25 at the four tones against 1.61, 0.90, 0.47 and
+0.18 on transistors, and margins of 72 to 83 degrees over the codes and loads, above the
+transistors' 57.6, because the model lacks 7 to 34 degrees of the lag that the transistors'
+amplifier and modulator terms show at 6 to 24 MHz.
+So the model's magnitude error is the modulator's, and a model that follows the transistors must
+carry the kick's pull on the trip, which depends on where the crossing falls, and the amplifier's
+extra lag. With both, it would read the light-load oscillation that the transistors show, and
+model_stability would stay missed until the design is changed: the fix is in the modulator, to
+keep the comparators' kick off COMP (a buffer or a larger ramp capacitance, as the design review
+asks) so that the duty per volt of COMP is the ramp's, and then to place the network on the
+measured terms. Neither is built yet, and model_stability stays in ``signoff/pending`` with these
+three attempts. For the same reason the planted comparator-tail fault, aimed at model_stability,
+is not caught: the row fails on the clean design too.
 
 The soft start has a floor near 0.45 V in the model
 ---------------------------------------------------

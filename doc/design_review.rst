@@ -217,10 +217,15 @@ in ``signoff/pending`` with its figures.
        1.43 of duty per volt at tt, ss_hot and ff_hot against 2.02, 2.22 and 1.85 ideal, and the
        measured stage gain holds whatever COMP does in the loop.
      - serious
-     - Not built yet. The real-number model takes the modulator's loaded gain from its own block
-       run, and its COMP-to-output gain is compared with the transistor figure in the design notes.
-     - the model bench's modulator run; ``loop_stability``, ``light_load_oscillation`` in
-       ``signoff/pending``.
+     - Found, not fixed yet. The loop-gain bench and the model bench print the loop as four terms
+       (sense to COMP, COMP to PWM duty, PWM to node duty, node duty to output). At tt the
+       modulator gives 0.90 to 0.94 of duty per volt in the loop against 1.68 on its bench, because
+       each ramp's reset kicks COMP by about 38 mV while the other phase's comparator decides; the
+       stage's terms agree with the model's. The modulator that keeps the kick off COMP is still to
+       come.
+     - the loop_gain bench's terms at every corner, ``tests/loop_gain.test`` and
+       ``tests/model.test`` (split cases); ``loop_stability``, ``light_load_oscillation`` and
+       ``model_stability`` in ``signoff/pending``.
    * - R26
      - Rows were read as met on an output that oscillates, because the post script printed the
        mean.

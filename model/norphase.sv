@@ -62,6 +62,10 @@ module norphase #(
 
     // energy counters in nJ
     real energy_in, energy_drive, energy_control, energy_out;
+    // integrals of the switch nodes in V ns and of the PWM signals in ns, whose changes over a
+    // cycle are the cycle averages times the period
+    real node_area [0:1];
+    real pwm_area [0:1];
 
     // phase timing, indexed by phase 0 and 1
     int  node [0:1];
@@ -140,12 +144,14 @@ module norphase #(
     task automatic advance(input real h);
         real p1, p2, pc, p_u1, p_u2, p_u3, p_comp;
         real k_i1, k_i2, k_vc, k_u1, k_u2, k_u3, k_comp;
-        real high_current, vout_before;
+        real high_current, vout_before, v1_before, v2_before;
         start1 = i1;
         start2 = i2;
         rates(i1, i2, vc, u1, u2, u3, comp);
         k_i1 = d_i1; k_i2 = d_i2; k_vc = d_vc; k_u1 = d_u1; k_u2 = d_u2; k_u3 = d_u3; k_comp = d_comp;
         vout_before = vout;
+        v1_before = v1;
+        v2_before = v2;
         high_current = (node[0] == HIGH ? i1 : 0.0) + (node[1] == HIGH ? i2 : 0.0);
         p1 = i1 + h * k_i1;
         p2 = i2 + h * k_i2;
@@ -175,6 +181,11 @@ module norphase #(
         if (bias_en) energy_control = energy_control + VDD * CONTROLLER_UA * 1.0e-6 * h;
         rates(i1, i2, vc, u1, u2, u3, comp);
         energy_out = energy_out + 0.5 * (vout + vout_before) * iload * h;
+        // the switch nodes by the trapezoid rule, the PWM signals held through the step
+        node_area[0] = node_area[0] + 0.5 * (v1 + v1_before) * h;
+        node_area[1] = node_area[1] + 0.5 * (v2 + v2_before) * h;
+        if (pwm[0]) pwm_area[0] = pwm_area[0] + h;
+        if (pwm[1]) pwm_area[1] = pwm_area[1] + h;
     endtask
 
     // ramp of one phase less COMP, which the comparator's crossing sets to zero
@@ -336,6 +347,10 @@ module norphase #(
         energy_drive = 0.0;
         energy_control = 0.0;
         energy_out = 0.0;
+        node_area[0] = 0.0;
+        node_area[1] = 0.0;
+        pwm_area[0] = 0.0;
+        pwm_area[1] = 0.0;
         vc = 0.0;
         i1 = 0.0;
         i2 = 0.0;

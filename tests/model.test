@@ -237,4 +237,97 @@ test high-sides-missing {a stage without a high side on SW2 fails} -body {
     model::high_sides $path
 } -returnCodes error -match glob -result {*no high-side switch on SW2*}
 
+# tables whose loop terms are known: COMP = a x, PWM duty = m COMP, node duty = d PWM duty and
+# output = p node duty, with the PWM and node columns written as running integrals in ns and V ns
+proc split_tables {frequency args} {
+    array set option {amplifier {0.8 -150} modulator {1.6 -20} drivers {0.9 -10} plant {3.0 -40}
+        vin 3.3 drop {}}
+    array set option $args
+    set pi 3.141592653589793
+    set omega [expr {2 * $pi * $frequency}]
+    foreach name {time vout sense comp pwm1 pwm2 node1 node2} {
+        set quiet($name) {}
+        set tones($name) {}
+    }
+    set gains [list 0.004]
+    set lags [list 0.0]
+    foreach term {amplifier modulator drivers plant} {
+        lassign $option($term) magnitude degrees
+        lappend gains [expr {[lindex $gains end] * $magnitude}]
+        lappend lags [expr {[lindex $lags end] + $degrees * $pi / 180.0}]
+    }
+    for {set n 0} {$n <= 4000} {incr n} {
+        set t [expr {1.5e-6 + $n * 0.25e-9}]
+        set ripple [expr {0.01 * sin(2 * $pi * 200e6 * $t)}]
+        set wave {}
+        foreach gain $gains lag $lags {
+            lappend wave [expr {$gain * cos($omega * $t + $lag)}] [expr {$gain * sin($omega * $t + $lag) / $omega}]
+        }
+        lassign $wave x - c - - d - s y -
+        if {$option(drop) eq "comp"} {
+            set c 0.0
+        }
+        foreach table {quiet tones} {
+            lappend ${table}(time) $t
+        }
+        set duty_area [expr {1e9 * 0.4 * $t}]
+        set node_area [expr {1e9 * 0.4 * $option(vin) * $t}]
+        lappend quiet(vout) [expr {1.2 + $ripple}]
+        lappend quiet(sense) [expr {1.2 + $ripple}]
+        lappend quiet(comp) [expr {0.5 + $ripple / 10.0}]
+        lappend quiet(pwm1) $duty_area
+        lappend quiet(pwm2) $duty_area
+        lappend quiet(node1) $node_area
+        lappend quiet(node2) $node_area
+        lappend tones(vout) [expr {1.2 + $ripple + $y}]
+        lappend tones(sense) [expr {1.2 + $ripple + $x}]
+        lappend tones(comp) [expr {0.5 + $ripple / 10.0 + $c}]
+        lappend tones(pwm1) [expr {$duty_area + 1e9 * $d}]
+        lappend tones(pwm2) [expr {$duty_area + 1e9 * $d}]
+        lappend tones(node1) [expr {$node_area + 1e9 * $option(vin) * $s}]
+        lappend tones(node2) [expr {$node_area + 1e9 * $option(vin) * $s}]
+    }
+    return [list [dict create {*}[array get quiet]] [dict create {*}[array get tones]]]
+}
+
+puts "model: the loop's terms"
+test split-known {each term reads back its magnitude and phase} -body {
+    lassign [split_tables 14e6] quiet tones
+    lassign [model::terms $quiet $tones 14e6 3.3] f a ap m mp d dp p pp
+    set good 1
+    foreach {value expected} [list $a 0.8 $ap -150 $m 1.6 $mp -20 $d 0.9 $dp -10 $p 3.0 $pp -40] {
+        if {abs($value - $expected) > 0.02 * abs($expected)} {
+            set good 0
+        }
+    }
+    set good
+} -result 1
+
+test split-unequal {half the modulator and an inverted plant read as such, at another VIN} -body {
+    lassign [split_tables 6e6 modulator {0.8 -20} plant {3.0 140} vin 3.6] quiet tones
+    lassign [model::terms $quiet $tones 6e6 3.6] f a ap m mp d dp p pp
+    list [near $m 0.8 0.016] [near $pp 140 1] [near $d 0.9 0.018] [near $p 3.0 0.06]
+} -result {1 1 1 1}
+
+test split-wrong-vin {the node duty is taken over the VIN it is given} -body {
+    lassign [split_tables 6e6] quiet tones
+    lassign [model::terms $quiet $tones 6e6 1.65] f a ap m mp d dp p pp
+    list [near $d 1.8 0.036] [near $p 1.5 0.03]
+} -result {1 1}
+
+test split-no-comp {a COMP with no tone fails} -body {
+    lassign [split_tables 6e6 drop comp] quiet tones
+    model::terms $quiet $tones 6e6 3.3
+} -returnCodes error -match glob -result {no tone at 6* MHz before the PWM term}
+
+test split-no-vin {a VIN of zero fails} -body {
+    lassign [split_tables 6e6] quiet tones
+    model::terms $quiet $tones 6e6 0
+} -returnCodes error -match glob -result {VIN of 0 V*}
+
+test split-missing {tables without the integral columns fail} -body {
+    lassign [tone_tables 6e6] quiet tones
+    model::terms $quiet $tones 6e6 3.3
+} -returnCodes error -match glob -result {no column pwm1*}
+
 cleanupTests

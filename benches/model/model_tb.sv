@@ -65,7 +65,7 @@ module model_tb;
         samples = 0;
         if (out != "") begin
             handle = $fopen(out, "w");
-            $fdisplay(handle, "time vout sense comp");
+            $fdisplay(handle, "time vout sense comp pwm1 pwm2 node1 node2");
         end
         repeat ($rtoi(window_ns / sample_ns) + 1) begin
             if (vout < low) low = vout;
@@ -76,7 +76,8 @@ module model_tb;
             total = total + vout;
             samples++;
             if (out != "")
-                $fdisplay(handle, "%.6e %.9e %.9e %.9e", $realtime * 1.0e-9, vout, dut.sense, dut.comp);
+                $fdisplay(handle, "%.6e %.9e %.9e %.9e %.9e %.9e %.9e %.9e", $realtime * 1.0e-9, vout, dut.sense,
+                          dut.comp, dut.pwm_area[0], dut.pwm_area[1], dut.node_area[0], dut.node_area[1]);
             #(sample_ns);
         end
         if (out != "") $fclose(handle);

@@ -75,6 +75,66 @@ proc loop_gain::response {quiet tones} {
     return $rows
 }
 
+# mean of one column of a table
+proc loop_gain::mean {table name} {
+    set values [measure::column $table $name]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# complex ratio a / b of two phasors
+proc loop_gain::ratio {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set power [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $power}] [expr {($ai * $br - $ar * $bi) / $power}]]
+}
+
+# the loop split into its terms at each tone, each as magnitude and phase in degrees:
+# sense to COMP (the amplifier in its network), COMP to the PWM duty (the modulator), the PWM duty
+# to the switch nodes' duty (the drivers and the switches), and the switch nodes' duty to the output.
+# A duty is the mean of the two phases' signals over its rail (VDDC for PWM, VIN for the nodes),
+# so its tone is the tone of the cycle averages.
+proc loop_gain::terms {quiet tones} {
+    variable pi
+    set times [measure::column $tones time]
+    set vdd [loop_gain::mean $quiet v(vddc)]
+    set vin [loop_gain::mean $quiet v(vin)]
+    if {$vdd <= 0 || $vin <= 0} {
+        error "a rail reads $vdd V and $vin V, so no duty can be taken"
+    }
+    set phasors {}
+    foreach {name other rail} [list v(sense) {} 1.0 v(xdut.comp) {} 1.0 v(xdut.pwm1) v(xdut.pwm2) $vdd \
+            v(sw1) v(sw2) $vin v(vout) {} 1.0] {
+        set signal [loop_gain::difference $quiet $tones $name]
+        if {$other ne ""} {
+            set signal [lmap a $signal b [loop_gain::difference $quiet $tones $other] {expr {0.5 * ($a + $b) / $rail}}]
+        }
+        lappend phasors $name $signal
+    }
+    set rows {}
+    foreach frequency $loop_gain::tones {
+        set at {}
+        foreach {name signal} $phasors {
+            set phasor [loop_gain::phasor $times $signal $frequency]
+            if {hypot([lindex $phasor 0], [lindex $phasor 1]) < 1e-9} {
+                error "no tone at [expr {$frequency / 1e6}] MHz in $name"
+            }
+            lappend at $phasor
+        }
+        set row [list $frequency]
+        foreach from [lrange $at 0 end-1] to [lrange $at 1 end] {
+            lassign [loop_gain::ratio $to $from] real imaginary
+            lappend row [expr {hypot($real, $imaginary)}] [expr {180.0 / $pi * atan2($imaginary, $real)}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
 # crossover and phase margin, interpolated in log frequency between the tones around |T| = 1
 # A crossover outside the tones is a failure, never an extrapolation.
 proc loop_gain::figures {quiet tones} {
@@ -120,6 +180,18 @@ if {[info exists argv0] && [file tail $argv0] eq "loop_gain.tcl"} {
     foreach row [loop_gain::response $quiet $tones] {
         lassign $row frequency magnitude phase
         puts [format "tone %.0f MHz: |T| %.3f, phase %.1f deg" [expr {$frequency / 1e6}] $magnitude $phase]
+    }
+    foreach row [loop_gain::terms $quiet $tones] {
+        lassign $row frequency amplifier amplifier_phase modulator modulator_phase drivers drivers_phase \
+            plant plant_phase
+        set mhz [expr {round($frequency / 1e6)}]
+        puts [format "tone %d MHz: sense to COMP %.3f at %.1f deg, COMP to PWM duty %.3f /V at %.1f deg,\
+            PWM to node duty %.3f at %.1f deg, node duty to output %.3f V at %.1f deg" $mhz $amplifier\
+            $amplifier_phase $modulator $modulator_phase $drivers $drivers_phase $plant $plant_phase]
+        measure::report split_amplifier_${mhz}mhz $amplifier
+        measure::report split_modulator_${mhz}mhz $modulator
+        measure::report split_drivers_${mhz}mhz $drivers
+        measure::report split_plant_${mhz}mhz $plant
     }
     dict for {name value} [loop_gain::figures $quiet $tones] {
         measure::report $name $value

@@ -101,6 +101,47 @@ proc model::tone {quiet tones frequency} {
         [expr {sqrt(($yr * $yr + $yi * $yi) / $c_power)}]]
 }
 
+# tone of the rate of a running integral, in the integral's unit per second
+# The integral's difference between the runs is detrended over the window first, so a change in
+# its mean rate does not leak into the tone.
+proc model::rate {times integral frequency} {
+    set t0 [lindex $times 0]
+    set t1 [lindex $times end]
+    set a0 [lindex $integral 0]
+    set a1 [lindex $integral end]
+    set flat [lmap t $times a $integral {expr {$a - $a0 - ($a1 - $a0) * ($t - $t0) / ($t1 - $t0)}}]
+    lassign [loop_gain::phasor $times $flat $frequency] real imaginary
+    set omega [expr {2.0 * 3.141592653589793 * $frequency}]
+    return [list [expr {-$omega * $imaginary}] [expr {$omega * $real}]]
+}
+
+# the model's loop split into the transistor bench's terms at one tone, as magnitude and phase:
+# sense to COMP, COMP to the PWM duty, the PWM duty to the switch nodes' duty over VIN, and the
+# nodes' duty to the output. The PWM and node columns are running integrals in ns and V ns.
+proc model::terms {quiet tones frequency vin} {
+    if {$vin <= 0} {
+        error "VIN of $vin V gives no node duty"
+    }
+    set times [measure::column $tones time]
+    set signals [list [loop_gain::phasor $times [loop_gain::difference $quiet $tones sense] $frequency] \
+        [loop_gain::phasor $times [loop_gain::difference $quiet $tones comp] $frequency]]
+    foreach {first second scale} [list pwm1 pwm2 1e-9 node1 node2 [expr {1e-9 / $vin}]] {
+        set integral [lmap a [loop_gain::difference $quiet $tones $first] \
+            b [loop_gain::difference $quiet $tones $second] {expr {0.5 * ($a + $b) * $scale}}]
+        lappend signals [model::rate $times $integral $frequency]
+    }
+    lappend signals [loop_gain::phasor $times [loop_gain::difference $quiet $tones vout] $frequency]
+    set row [list $frequency]
+    foreach from [lrange $signals 0 end-1] to [lrange $signals 1 end] name {COMP PWM node output} {
+        if {hypot([lindex $from 0], [lindex $from 1]) < 1e-9} {
+            error "no tone at [expr {$frequency / 1e6}] MHz before the $name term"
+        }
+        lassign [loop_gain::ratio $to $from] real imaginary
+        lappend row [expr {hypot($real, $imaginary)}] [expr {57.29577951308232 * atan2($imaginary, $real)}]
+    }
+    return $row
+}
+
 # the two tones around the crossover, from rows of frequency, |T| and phase
 proc model::bracket {rows} {
     set rows [lsort -real -index 0 $rows]
