@@ -61,7 +61,7 @@ cwire_y y GND 5f
 xout_p out y VDDC VDDC sg13_lv_pmos w=60u l=0.5u ng=12
 xsink_out out IB GND GND sg13_lv_nmos w=144u l=1u ng=36
 cwire_out out GND 10f
-xcc y cz cap_cmim w=16u l=16u ; 0.39 pF: the lower R2 raises the network's feedback factor, and 13 um left 38 to 43 degrees
+xcc y cz cap_cmim w=13u l=13u
 xrz cz out GND rppd w=1u l=20u
 xrun_off y RUN VDDC VDDC sg13_lv_pmos w=1u l=0.13u ng=1
 
@@ -87,18 +87,17 @@ xdiv_bot1 fb dbot GND rhigh w=2u l=14.3u b=0
 xdiv_bot2 dbot GND GND rhigh w=2u l=14.3u b=0
 
 * Type-III network
-* Placed on the loop's measured terms at tt, code 60 and 150 mA: the amplifier in this network about
-* 0.8, the modulator 1.6 of duty per volt once each comparator takes COMP through its own RC, and the
-* stage from the nodes' duty to the output 3.7 at 6 MHz and 2.2 at 24 MHz. Above 2.5 MHz the input
-* branch R3 C3 takes over from the rhigh divider, so the flat gain R2 / (R1 || R3) of about 0.45 is
-* a ratio of rppd to rppd and moves by under 10% over the corners, for a crossover near 12 MHz at tt.
-* The low impedance at fb also keeps the input pairs' 1.8 pF there from peaking the gain. C1 puts the
-* integrator's zero at 4.2 MHz and C2 the pole near 150 MHz.
+* The stage and its ZVS timing act as about 4 ohm in series with the 20 nF at tt, so from COMP the
+* output falls as about 12 MHz / f through 6 to 24 MHz. Above 2.5 MHz the input branch R3 C3 takes
+* over from the rhigh divider, so the flat gain R2 / (R1 || R3) of about 0.8 is a ratio of rppd to
+* rppd and moves by under 10% over the corners, for a crossover near 12 MHz at tt. The low impedance
+* at fb also keeps the input pairs' 1.8 pF there from peaking the gain. C1 puts the integrator's zero
+* at 4 MHz and C2 the pole at 150 MHz, which leaves about 0.1 of the 200 MHz ripple at COMP.
 xr3 VOUT n3 GND rppd w=1u l=15.3u b=0                    $ 4 kohm
 xc3 n3 fb cap_cmim w=81.2u l=81.2u                       $ 10 pF, zero at 0.64 MHz with R1
-xc1 fb n1 cap_cmim w=128.9u l=128.9u                     $ 25.2 pF, zero at 4.2 MHz with R2
-xr2 n1 COMP GND rppd w=1u l=5.7u b=0                     $ 1.5 kohm, 0.56 of the 2.7 kohm that the kicked modulator needed
-xc2 fb COMP cap_cmim w=21.7u l=21.7u                     $ 0.72 pF, pole at 147 MHz with R2
+xc1 fb n1 cap_cmim w=96.1u l=96.1u                       $ 14 pF
+xr2 n1 COMP GND rppd w=1u l=10.2u b=0                    $ 2.7 kohm
+xc2 fb COMP cap_cmim w=16.2u l=16.2u                     $ 0.4 pF
 cwire_fb fb GND 15f
 cwire_comp COMP GND 20f
 

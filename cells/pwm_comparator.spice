@@ -18,14 +18,7 @@ xt1e t1 IB GND GND sg13_lv_nmos w=4u l=1u ng=1
 
 * first stage pair
 xin1 c1 RAMP t1 GND sg13_lv_nmos w=30u l=2u ng=6 ; 60 um2 each for the offset, long for a narrow drain
-xin2 c2 cin t1 GND sg13_lv_nmos w=30u l=2u ng=6
-* COMP reaches the pair through its own RC. Each ramp's reset turns on this comparator's COMP-side
-* device, whose gate charge came straight from COMP and kicked it by about 38 mV just as the other
-* phase's comparator decided, which drew that trip toward the reset and cut the modulator's gain in
-* the loop to 0.9 of duty per volt. The kick now lands on cfilt and decays with 1.35 ns before this
-* comparator's own next crossing; the shared COMP sees it through riso, filtered.
-xriso COMP cin GND rppd w=1u l=3.8u b=0 ; 1 kohm, 1.35 ns with cfilt and the gate, 6 degrees at 12 MHz
-xcfilt cin GND cap_cmim w=25.7u l=25.7u ; 1 pF, about three times the pair's gate
+xin2 c2 COMP t1 GND sg13_lv_nmos w=30u l=2u ng=6
 xc1 o1 VDDC c1 GND sg13_lv_nmos w=10u l=0.13u ng=2 ; cascodes hide the pair's drains from the loads
 xc2 o2 VDDC c2 GND sg13_lv_nmos w=10u l=0.13u ng=2
 xr1c VDDC n1 GND rppd w=2u l=19.5u b=0 ; common-mode drop only, gives the second pair headroom

@@ -723,9 +723,10 @@ reset, so the kick adds 38 mV of overdrive while the comparator is still decidin
 drawn toward the reset's fixed time: the duty follows COMP at about 0.57 of its bench gain. The
 modulator term also lags by 11 to 29 degrees at 14 to 40 MHz, and the amplifier term by 10 to 27
 degrees more than the model's. A lower code or a lighter load moves the crossing earlier, away
-from the other reset, so the modulator's gain should rise toward its bench figure there. The stage
-is not the cause: the earlier reading of a 4 ohm stage came from dividing the loop gain by an AC
-run of the amplifier with the ramps held at DC.
+from the other reset, so the modulator's gain should rise toward its bench figure there; the trial
+below shows that this is not what makes the loop oscillate at light load. The stage is not the
+cause of the low gain: the earlier reading of a 4 ohm stage came from dividing the loop gain by an
+AC run of the amplifier with the ramps held at DC.
 
 Three changes to the model were tried against model_stability, each run over codes 45, 53 and 60
 at 150 and 75 mA at tt with the tt parameters (a trial copy of the model, not kept):
@@ -748,46 +749,46 @@ closed loop) gave |T| of 1.66, 0.85, 0.49 and 0.25 at the four tones against 1.6
 0.18 on transistors, and margins of 72 to 83 degrees over the codes and loads, above the
 transistors' 57.6, because the model lacks 7 to 34 degrees of the lag that the transistors'
 amplifier and modulator terms show at 6 to 24 MHz.
-So the model's magnitude error was the modulator's, and a model that followed those transistors
-would have to carry the kick's pull on the trip, which depends on where the crossing falls. The
-fix went into the design instead (next section), so that the modulator's gain in the loop is its
-block figure, which the model already takes. The three attempts above were made on the design
-before that fix.
+So the model's magnitude error is the modulator's, and a model that follows the transistors must
+carry the kick's pull on the trip, which depends on where the crossing falls, and the amplifier's
+extra lag; or the design must keep the kick off COMP, so that the modulator's gain in the loop is
+its block figure, which the model already takes. model_stability stays in ``signoff/pending`` with
+these three attempts. Since the row fails on the clean design, the planted comparator-tail fault,
+aimed at it, is not caught.
 
-Each comparator takes COMP through its own RC
----------------------------------------------
+A trial: each comparator takes COMP through its own RC
+------------------------------------------------------
 
-The kick was first reproduced on the modulator's block deck at tt (``benches/model/modulator.sp``
-with COMP stepped over 0.48, 0.51 and 0.54 V): with COMP driven through 100 ohm the duty moves by
-1.61 per volt, through 1 kohm by 1.01 and through 2.7 kohm by 0.80, so the gain falls with COMP's
-source impedance as the kick grows. Each comparator now takes COMP through 1 kohm of rppd into
-1 pF of MIM capacitance at its gate (``cells/pwm_comparator.spice``): the reset's kick lands on the
-comparator's own capacitor, which settles with 1.35 ns before that comparator's next crossing, and
-the shared COMP sees it only through the resistor. On the same deck the gain is then 1.68 per volt
-through 100 ohm and 1.60 through 2.7 kohm.
+The kick was reproduced on the modulator's block deck at tt (``benches/model/modulator.sp`` with
+COMP stepped over 0.48, 0.51 and 0.54 V): with COMP driven through 100 ohm the duty moved by 1.61
+per volt, through 1 kohm by 1.01 and through 2.7 kohm by 0.80, so the gain falls as COMP's source
+impedance lets the kick grow. A trial design gave each comparator 1 kohm of rppd from COMP into
+1 pF of MIM capacitance at its gate: the reset's kick then lands on the comparator's own capacitor,
+and on the same deck the gain was 1.68 per volt through 100 ohm and 1.60 through 2.7 kohm.
 
-With the modulator's gain in the loop about 1.7 times higher, the network's flat gain came down by
-0.56: R2 from 2.7 to 1.5 kohm, C1 from 14 to 25.2 pF and C2 from 0.4 to 0.72 pF, which keep the
-zero at 4.2 MHz and the pole near 150 MHz. The lower gain raises the network's feedback factor,
-and the amplifier's own margin in it fell to 38.1 to 43.7 degrees over the corners
-(error_amp_ac); the Miller capacitor went from 13 to 16 um square (0.26 to 0.39 pF), which gives
-47.1 to 50.8 degrees, and the planted Miller fault, redrawn at a tenth of the new area, reads 20.5
-degrees at tt and 31.0 at ff_hot.
+With the modulator's gain in the loop about 1.7 times higher, the trial lowered the network's flat
+gain by 0.56 (R2 from 2.7 to 1.5 kohm, C1 from 14 to 25.2 pF, C2 from 0.4 to 0.72 pF, keeping the
+zero at 4.2 MHz and the pole near 150 MHz). The higher feedback factor took the amplifier's own
+margin in the network to 38.1 to 43.7 degrees over the corners (error_amp_ac), and a Miller
+capacitor of 16 um square instead of 13 brought it to 47.1 to 50.8 degrees. The loop-gain bench at
+code 60, 150 mA and 3.3 V on the extracted stage, with the RC, the new network and the 13 um
+capacitor, read 52.6 degrees at 12.2 MHz at tt (57.6 at 12.0 before) and 55.1 degrees at 11.7 MHz
+at ff_hot (22.0 at 18.2 before), with the modulator's term at 1.56 to 1.58 per volt at tt and 1.44
+to 1.59 at ff_hot, its block figure.
 
-The loop-gain bench at code 60, 150 mA and 3.3 V on the extracted stage, with the RC and the new
-network but still the 13 um Miller capacitor, read 52.6 degrees at 12.2 MHz at tt (57.6 at 12.0
-before) and 55.1 degrees at 11.7 MHz at ff_hot (22.0 at 18.2 before); the modulator's term was
-1.56 to 1.58 per volt at tt and 1.44 to 1.59 at ff_hot, its block figure. The whole sign-off run
-reads the design with the 16 um capacitor at every corner.
+The trial did not end the light-load oscillation: the converter at tt, code 45, 75 mA and 3.3 V
+still swung near 22 MHz, about 120 mV from peak to peak (its 10 ns means spanning 90.6 mV, against
+160 mV before), with the phase currents 4.1% off the load. The model with the trial's network reads
+78 to 88 degrees at tt over codes 45 to 60 and both loads, so it does not show the oscillation
+either; its cause is not found yet.
 
-The fix does not end the light-load oscillation. The converter at tt, code 45, 75 mA and 3.3 V
-with the RC and the new network still swings near 22 MHz, about 120 mV from peak to peak at the
-output (its 10 ns means span 90.6 mV, against 160 mV before), and its phase currents miss the load
-by 4.1%. So the modulator's kick was not its cause, or not its whole cause, and the model, which
-reads 78 to 88 degrees at tt over codes 45 to 60 and both loads with the new network, does not
-show it either. What drives it is not found yet; light_load_oscillation stays in
-``signoff/pending``. The planted comparator-tail fault stays aimed at model_stability; whether it
-is caught is read in the sign-off run.
+The trial then went through the whole sign-off run from a clean clone, and was taken out again:
+the closed-loop decks start from ``benches/settled.inc``, which holds the old design's settled
+states, and with the new network most runs at the slow and fast corners had not settled when their
+window opened (the output's mean moving by 2.4 to 8.8 mV through the window), so their figures
+were not read, where the old design gives efficiency and ripple at code 60 at every corner. The
+change needs ``make settled`` on the new design before a whole run can judge it, and stays a trial
+until then.
 
 The soft start has a floor near 0.45 V in the model
 ---------------------------------------------------

@@ -217,13 +217,13 @@ in ``signoff/pending`` with its figures.
        1.43 of duty per volt at tt, ss_hot and ff_hot against 2.02, 2.22 and 1.85 ideal, and the
        measured stage gain holds whatever COMP does in the loop.
      - serious
-     - The loop-gain bench and the model bench print the loop as four terms (sense to COMP, COMP
-       to PWM duty, PWM to node duty, node duty to output). At tt the modulator gave 0.90 to 0.94
-       of duty per volt in the loop against 1.68 on its bench, because each ramp's reset kicked
-       COMP by about 38 mV while the other phase's comparator decided. Each comparator now takes
-       COMP through its own 1 kohm and 1 pF, the modulator's term in the loop is 1.56 to 1.58 at
-       tt, and the network's flat gain came down by 0.56. The light-load oscillation remains, for
-       a cause not found yet.
+     - Found, not fixed yet. The loop-gain bench and the model bench print the loop as four terms
+       (sense to COMP, COMP to PWM duty, PWM to node duty, node duty to output). At tt the
+       modulator gives 0.90 to 0.94 of duty per volt in the loop against 1.68 on its bench, because
+       each ramp's reset kicks COMP by about 38 mV while the other phase's comparator decides; the
+       stage's terms agree with the model's. A trial that gives each comparator its own RC from COMP
+       restored the modulator's gain in the loop (design notes, A trial: each comparator takes
+       COMP through its own RC) but is not in the design until the start table is written for it.
      - the loop_gain bench's terms at every corner, ``tests/loop_gain.test`` and
        ``tests/model.test`` (split cases); ``loop_stability``, ``light_load_oscillation`` and
        ``model_stability`` in ``signoff/pending``.

@@ -31,10 +31,10 @@ module norphase #(
     localparam real VREF = 0.64;
     localparam real R_TOP = 20.0;
     localparam real R_BOTTOM = 20.0;
-    localparam real R2 = 1.5;
+    localparam real R2 = 2.7;
     localparam real R3 = 4.0;
-    localparam real C1 = 25.2;
-    localparam real C2 = 0.72;
+    localparam real C1 = 14.0;
+    localparam real C2 = 0.4;
     localparam real C3 = 10.0;
     // The input pairs and the wiring put about 1.8 pF on the summing node.
     localparam real C_FB = 1.8;
