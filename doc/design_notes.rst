@@ -784,12 +784,12 @@ either; its cause is not found yet.
 
 The trial was then run through the whole sign-off from a clean clone, stopped after 40 of its
 converter runs had ended, and taken out again: the closed-loop decks start from
-``benches/settled.inc``, which holds the old design's settled states, and with the new network most runs at the slow and fast corners had not settled when their
-window opened (the output's mean moving by 2.4 to 8.8 mV through the window), so their figures
-were not read, where the old design gives efficiency and ripple at code 60 at every corner. Of
-those 40 runs 5 gave figures; at tt, code 60 and
-3.0 V the output read 3.58% low, and at tt, code 45 and 75 mA, with the 16 um Miller capacitor, the
-10 ns means spanned 139 mV. The change needs ``make settled`` on the new design, and the 3.0 V
+``benches/settled.inc``, which holds the old design's settled states, and with the new network most
+runs at the slow and fast corners had not settled when their window opened (the output's mean moving
+by 2.4 to 8.8 mV through the window), so their figures were not read, where the old design gives
+efficiency and ripple at code 60 at every corner. Of those 40 runs 5 gave figures; at tt, code 60
+and 3.0 V the output read 3.58% low, and at tt, code 45 and 75 mA, with the 16 um Miller capacitor,
+the 10 ns means spanned 139 mV. The change needs ``make settled`` on the new design, and the 3.0 V
 error explained, before a whole run can judge it, and stays a trial until then.
 
 The soft start has a floor near 0.45 V in the model
