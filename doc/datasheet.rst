@@ -74,7 +74,8 @@ real-number model with its parameters from block runs at the same corner. A conv
 load-step run whose window moves (drift over 2 mV, load error over 1%, or 10 ns output means
 spanning more than 4 mV) gives no figure, and its rows stand unmet. Every efficiency figure leaves
 out the stage's drawn rail metal (see Power path below). The figures of the table below were read
-on the whole CI run (``.ci/run``) of tree f31e816 on a clean clone, except the 100 mA efficiency
+on the whole CI run (``.ci/run``) of an earlier tree, f31e816, on a clean clone, whose cells and
+decks stand unchanged in commit 0dfe186 of this history, except the 100 mA efficiency
 (``make sweep``), the stress (``make stress``) and the start-up plot (``make plots``).
 
 =================================================  ===========================================  =========

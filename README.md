@@ -59,7 +59,8 @@ listed with its reason in signoff/pending, which CI prints. doc/datasheet.rst is
 with every row's figure, doc/design_notes.rst has the design failures met on the way, and
 doc/design_review.rst the review's findings with the tests that cover them.
 
-The whole CI run (`.ci/run`) of tree f31e816 on a clean clone, with an empty HOME on 8 cores, took
+The whole CI run (`.ci/run`) of an earlier tree, f31e816, whose cells and decks stand unchanged in
+commit 0dfe186 of this history, on a clean clone, with an empty HOME on 8 cores, took
 4577 s and ended SIGNOFF OPEN for the converter configuration (everything that failed is in
 signoff/pending) and SIGNOFF PASS for the power stage configuration, after 155 project tests had
 passed. Its converter-level runs took 430 CPU-minutes by the table that CI prints (242 for the 56
