@@ -728,6 +728,30 @@ below shows that this is not what makes the loop oscillate at light load. The st
 cause of the low gain: the earlier reading of a 4 ohm stage came from dividing the loop gain by an
 AC run of the amplifier with the ramps held at DC.
 
+The whole sign-off run of tree 789885f (clean clone, the design as above) printed the same terms
+at the other corners, code 60, 150 mA and 3.3 V, extracted stage, magnitude at 6, 14, 24 and
+40 MHz:
+
+========  ===================  ======================  ======================  ======================
+Corner    Sense to COMP        COMP to PWM /V          PWM to node             Node to output
+========  ===================  ======================  ======================  ======================
+tt        0.84, 0.89, 0.83,    0.90, 0.94, 0.93, 0.90  0.59, 0.26, 0.29, 0.48  3.65, 4.12, 2.16, 0.67
+          0.63
+ss_cold   0.80, 0.77, 0.67,    2.06, 2.11, 2.10, 2.06  0.10, 0.04, 0.06, 0.15  3.22, 3.90, 1.98, 0.62
+          0.53
+ss_hot    0.84, 0.79, 0.68,    1.95, 2.06, 2.02, 1.94  0.15, 0.06, 0.08, 0.22  3.24, 3.78, 2.02, 0.63
+          0.53
+ff_hot    0.90, 0.91, 0.91,    1.16, 1.13, 1.15, 0.92  0.57, 0.34, 0.33, 0.58  5.21, 3.57, 2.29, 0.60
+          0.66
+========  ===================  ======================  ======================  ======================
+
+So the kick's pull on the modulator is a tt and ff_hot matter: at ss_cold and ss_hot the modulator
+gives 1.9 to 2.1 of duty per volt, near its ideal figure, and the slow corners' low loop gain
+comes from the PWM-to-node term instead, which falls to 0.04 to 0.15: there the switch nodes' duty
+hardly follows the PWM duty, as if the edge timing of the drivers and switches, not the PWM,
+set where the node switches. That term is the next place to look for the slow corners; it is not
+read yet why it falls.
+
 Three changes to the model were tried against model_stability, each run over codes 45, 53 and 60
 at 150 and 75 mA at tt with the tt parameters (a trial copy of the model, not kept):
 
