@@ -46,10 +46,10 @@ slack and no routing violation.
 The loop is the principal open fault. It reads 57.6 degrees at 12 MHz at tt, but 22 degrees at
 ff_hot, 10 degrees at code 45, a crossover below 6 MHz at ss, and it oscillates near 22 MHz at
 75 mA at the low codes and at code 45 with 3.6 V. The loop-gain bench prints the loop as four
-terms; at tt the modulator gives only 0.90 of duty per volt of COMP in the loop against 1.68 on
-its own bench, because each ramp's reset kicks COMP while the other phase's comparator decides
+terms; at tt (loop-gain bench at code 60, 150 mA, extracted stage) the modulator gives only 0.90
+of duty per volt of COMP in the loop against 1.68 on its own bench (schematic), because each ramp's reset kicks COMP while the other phase's comparator decides
 (doc/design_notes.rst, The loop's terms, and three attempts at the model's margin). A trial that
-keeps the kick off COMP took ff_hot from 22 to 55 degrees but did not stop the light-load
+keeps the kick off COMP took ff_hot from 22 to 55 degrees (single loop-gain runs, extracted stage) but did not stop the light-load
 oscillation, and waits on a new start table. The converter and load-step post scripts now
 judge their own window (drift, load error and the span of the 10 ns output means) and give no
 figure from a window that moves, so the accuracy, controller-current and undershoot rows stand
