@@ -99,14 +99,16 @@ rows:
 # run each corner's closed loop for 1 us and write its end state as the decks' start table
 # Rerun this whenever a cell changes; the drift rows catch a stale table.
 SETTLE_CORNERS = tt ss_cold ss_hot ff_hot
+# the table is read at 3.3 V, where the efficiency rows are judged at every corner
+SETTLE_VIN = 3.3
 settled: cosim
 	mkdir -p build
 	for corner in $(SETTLE_CORNERS); do \
-		signoff sim benches/blocks.toml settle --corner $$corner --samples 0 \
+		signoff sim benches/blocks.toml settle --corner $$corner --samples 0 --at vin=$(SETTLE_VIN) \
 			--out build/settle/$$corner > build/settle_$$corner.log 2>&1 & \
 	done; wait
 	tclsh benches/post/settled.tcl benches/settled.inc \
-		$(foreach corner,$(SETTLE_CORNERS),$(corner)=build/settle/$(corner)/spec/settle/$(corner)/run.log)
+		$(foreach corner,$(SETTLE_CORNERS),$(corner)=build/settle/$(corner)/spec/settle/$(corner)_vin_$(SETTLE_VIN)/run.log)
 
 clean:
 	rm -rf build

@@ -19,10 +19,13 @@ vp_vref p_vref 0 0.64
 * initial state from the settled table
 * The run starts from its operating point with the slow states held at the values that a long run
 * at the same corner settles to (benches/settled.inc, written by make settled), 0.2 ns before the
-* clock edge of phase 2 with phase 1 in its on time. The table holds code 60, 150 mA and each
-* corner's own input. Other points move COMP by 0.15 V per volt of output and drop, and the ramp
-* generator's states by their measured slopes in VIN. The deck picks the corner from VDDC and,
-* through hot, from the bench temperature, which it reads in its control block.
+* clock edge of phase 2 with phase 1 in its on time. The table holds code 60, 150 mA and 3.3 V at
+* every corner, the point of the efficiency rows, which the converter deck reads after 100 ns, so a
+* start from the table must be settled by then. Other points move COMP by 0.15 V per volt of output
+* and drop and by -0.12 V per volt of VIN, and the ramp generator's states by their measured slopes
+* in VIN. The COMP slope is the mean of the settled runs at ss_hot (-0.151 V/V from 3.0 to 3.3 V)
+* and ff_hot (-0.094 V/V from 3.3 to 3.6 V). The deck picks the corner from VDDC and, through hot,
+* from the bench temperature, which it reads in its control block.
 .param hot = 0
 .include benches/settled.inc
 .param w_tt = {vdd >= 1.14 && vdd <= 1.26 ? 1 : 0}
@@ -39,7 +42,7 @@ vp_vref p_vref 0 0.64
 
 .param ishare = {iload_ma * 0.5m}
 .param vsw0 = {vout0 + ishare * 0.785}
-.param comp0 = {table_comp + 0.15 * (vout0 - 1.2 + (ishare - 0.075) * 2.6)}
+.param comp0 = {table_comp + 0.15 * (vout0 - 1.2 + (ishare - 0.075) * 2.6) - 0.12 * (vin - table_vin)}
 .param ramp0 = {0.30 + 0.15 * vin * 0.35}
 .param fm0 = {table_fm + 0.075 * (vin - table_vin)}
 .param integrator0 = {table_integrator + 0.1 * (vin - table_vin)}

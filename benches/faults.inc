@@ -37,7 +37,10 @@ rref vrefsrc vref 10
 vclk clkrun 0 pulse({vdd} 0 0.2n 100p 100p 4.9n 10n)
 bclk clksrc 0 v = {fault == 5} && time > {t_fault} && time < {t_fault + 1u} ? 0 : v(clkrun)
 rclk clksrc clk 50
-vfast fast 0 pulse({vdd} 0 0.1n 50p 50p 0.2n 0.5n)
+* The 2 GHz bench clock stops after its 200 pulses before the handover: a pulse source that ran on
+* would set a breakpoint every 0.125 ns and hold the time step near 20 ps through the whole run.
+.param fast_pulses = {max(1, floor(t_handover * 2e9 + 0.5))}
+vfast fast 0 pulse({vdd} 0 0.1n 50p 50p 0.2n 0.5n {fast_pulses})
 
 * sequencer in Icarus through d_cosim, target code 60 (111100)
 vrst rstsrc 0 pwl(0 0 2n 0 2.1n {vdd})
@@ -90,7 +93,8 @@ vp_half p_half 0 {vdd / 2}
 
 .control
 * start from the settled state of this corner, hot or not
-let hot = @rref[temp] gt 50
+* read the .temp card, because an instance's temp is -273.15 until the first analysis
+let hot = $temp gt 50
 alterparam hot = $&hot
 reset
 let fault = @vp_fault[dc]

@@ -13,7 +13,8 @@ iload vl 0 pwl(0 75m 100n 75m 105n 150m)
 
 .control
 * start from the settled state of this corner, hot or not
-let hot = @rref[temp] gt 50
+* read the .temp card, because an instance's temp is -273.15 until the first analysis
+let hot = $temp gt 50
 alterparam hot = $&hot
 reset
 

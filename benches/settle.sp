@@ -12,7 +12,8 @@ iload vl 0 {iload_ma * 1m}
 
 .control
 * start from the present table for this corner, then run long enough for the ramp loop to settle
-let hot = @rref[temp] gt 50
+* read the .temp card, because an instance's temp is -273.15 until the first analysis
+let hot = $temp gt 50
 alterparam hot = $&hot
 reset
 save v(vout) v(p_vin) v(xdut.comp) v(xdut.xea.y) v(xdut.xramp.ao) v(xdut.xramp.fm) v(xdut.xramp.valley) v(xdut.xramp.vg)

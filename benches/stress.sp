@@ -12,7 +12,8 @@ iload vl 0 {iload_ma * 1m}
 
 .control
 * start from the settled state of this corner, hot or not
-let hot = @rref[temp] gt 50
+* read the .temp card, because an instance's temp is -273.15 until the first analysis
+let hot = $temp gt 50
 alterparam hot = $&hot
 reset
 

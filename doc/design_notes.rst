@@ -227,7 +227,7 @@ The loop-gain tones read each other
 -----------------------------------
 
 The first loop-gain run that finished (tt, before the ramp mean's ``.ic``) injected six tones at
-4, 6, 8, 10, 14 and 20 MHz and read a loop gain that was not monotonic: |T| 0.86 at 4 MHz and 1.49
+4, 6, 8, 10, 14 and 20 MHz and read a loop gain that was not monotonic: ``|T|`` 0.86 at 4 MHz and 1.49
 at 6 MHz, and phases of +156 degrees at 4 MHz and +37 degrees at 14 MHz. On a 2 MHz grid the sum
 or difference of two tones lands on a third (10 - 6 = 4, 4 + 10 = 14, 6 + 14 = 20), so the
 modulator's second-order products were read as loop response, and the 25 mV drift of that run
@@ -394,7 +394,7 @@ The loop was slower than the plan
 The loop-gain bench now runs its deck twice, without and with the tones, and subtracts the two
 point by point before taking the Fourier terms (tones at 6, 14, 24 and 40 MHz, which no sum,
 difference or third-order product of two or three of them reaches). On the first cut's network
-it read |T| of 0.49 at 6 MHz at tt and 0.42 at ss_hot, so the crossover lay below 6 MHz at both,
+it read ``|T|`` of 0.49 at 6 MHz at tt and 0.42 at ss_hot, so the crossover lay below 6 MHz at both,
 where the earlier single-run reading had put it near 6 MHz at ss_hot and higher at tt: the drift
 had pulled every reading toward 0 dB. An AC run of the error amplifier in its network at the same
 tones (0.242 at 6 MHz at tt) divides out to the power stage's transfer from COMP to the output:
@@ -423,7 +423,7 @@ the gain. The amplifier's own phase margin in the network is 51.7 to 57.0 degree
 (53.6 to 54.8 before), and the planted Miller-capacitor fault still takes it to 23.8 degrees.
 
 With this network and the first comparator the loop reads 57.6 degrees at 12.0 MHz at tt. At
-ss_hot it reads |T| of 0.76 at 6 MHz, so the crossover lies near 4.5 MHz, below the tones, and the
+ss_hot it reads ``|T|`` of 0.76 at 6 MHz, so the crossover lies near 4.5 MHz, below the tones, and the
 bench fails there by design rather than extrapolate. The gain from COMP to the output at 6 MHz is
 about 0.9 at ss_hot against 2.0 at tt, where the first-cut stage gave 1.97 at ss_hot. The power
 stage's real 1 ns timeout (1.66 ns at ss_hot) makes the duty depend more on the winding current at
@@ -472,10 +472,10 @@ peak to peak at the output, at tt, code 45 and 75 mA (0.805 to 0.994 V, one peri
 The same appears at 75 mA at code 53 at tt, code 45 at ss_cold and every code at ff_hot (97 to
 238 mV), and at code 45 with 3.6 V at every corner (137 to 161 mV); at code 60, 150 mA and 3.3 V
 every corner is quiet (8.6 to 11.6 mV). At tt the loop reads 10.3 degrees at code 45 and 150 mA. At full load the loop has
-about 6.5 dB of gain margin at tt (|T| 0.47 at 24 MHz with -187 degrees). At lighter load and lower
+about 6.5 dB of gain margin at tt (``|T|`` 0.47 at 24 MHz with -187 degrees). At lighter load and lower
 duty the winding's valley current is more negative, the nodes swing faster and the duty depends
 less on the current, so the ZVS damping that lowered the stage's gain falls away and the coupled
-pair's 17 MHz resonance comes back. The network's flat mid-band gain of 0.8 then leaves |T| above 1
+pair's 17 MHz resonance comes back. The network's flat mid-band gain of 0.8 then leaves ``|T|`` above 1
 where the phase passes -180 degrees.
 
 The stage's gain from COMP therefore moves by about 3 over the corners and by more over load,
@@ -569,7 +569,7 @@ judge their own window before they give a figure. The window is the last 10 cycl
 converter run and the six cycles before the load step, and it counts as settled when all of these
 hold:
 
-================================================================  ===============  =====
+================================================================  ===============  ============
 Check                                                             Printed as       Limit
 ================================================================  ===============  ============
 mean over the second half of the window less that over the first  drift_mv         within 2 mV
@@ -603,14 +603,14 @@ x = 1 to 62 um, at the far end. A rail drawn as Metal1 to Metal4 in parallel is 
 square. An array fed from one end of its own length L sees about L/3 of it, and the run from the
 array's end to the axis is taken whole.
 
-=====================================  ============================  ==========  ===========
+=====================================  =============================  ==========  ===========
 Path, per phase                        Drawn                          Squares     Resistance
-=====================================  ============================  ==========  ===========
+=====================================  =============================  ==========  ===========
 VIN pin to high-side source            6.05 um M1-M4, 183 + 101/3 um  35.8        0.83 ohm
 low-side source to GND pin             4.05 um M1-M4, 223 + 62/3 um   60.1        1.39 ohm
 high-side drain to SW pin              10 um Metal3, 101/3 um         3.4         0.30 ohm
 low-side drain to SW pin               10 um Metal3, 62/3 um          2.1         0.18 ohm
-=====================================  ============================  ==========  ===========
+=====================================  =============================  ==========  ===========
 
 The high-side path is 1.13 ohm and the low-side path 1.57 ohm per phase, against switches of about
 1.9 and 1.0 ohm. With the plan's 76 mA rms in each switch this costs about 2 x 0.076^2 x 2.70 =
@@ -649,7 +649,72 @@ leaves the slow corners unsettled, so the converter deck stays at 300 ns. The fa
 different: with the clock stopped or a rail gone nothing switches for a microsecond, and the 20 ps
 cap held every step there. Their largest step is now 1 ns, and the clock-loss run at tt costs
 894 CPU-seconds, with its rows still met (peak +2.15%, restart at code 0).
-=======
+
+The sign-off on the CI machine
+------------------------------
+
+The machine that CI now runs on is about 1.9 times slower per thread than the one of the figures
+above: the same converter run (tt, code 60, 150 mA, 3.3 V, 300 ns) took 528 CPU-seconds there
+against 278. The whole CI run of 789885f had not ended after 126 minutes, and CI's own run of the
+same tree stopped at its 120-minute limit. Its table of run times gave 8 to 11 CPU-minutes for each
+of the 56 converter runs, 28.5 to 33.5 for each loop-gain run, and the clock-loss and VDDC-loss runs
+near their 40-minute limit: about 1060 CPU-minutes in all.
+
+Runs of 40 ns of the converter deck, made by hand with one ngspice thread on this machine, gave
+nothing that changes the cost per switching nanosecond by more than about 10%:
+
+============================================  ================================================
+change, 40 ns from the table                  result
+============================================  ================================================
+as built                                      2719 time points, 9610 iterations, 75 s alone
+KLU solver                                    stops: it cannot build the matrix entries that
+                                              the .ic lines need
+largest step 100 ps instead of 20 ps          2190 time points; 9% less time over 300 ns
+trapezoidal rule                              2229 time points, about 10% less time
+trtol 10, chgtol 1e-13 or vntol 1e-5          within 10% either way, and with abstol 1e-10
+schematic stage in place of the extraction    2873 time points, the same time
+============================================  ================================================
+
+With the 100 ps cap the median step in a settled cycle is still 18 ps and 74% of the steps are
+under 30 ps, spread over the whole cycle; the node that sets the truncation error is a different
+internal PSP node (source, bulk or gate) of the stage, the comparators or the ramp generator from
+step to step. The 3485 equations come from 726 PSP and r3_cmc instances with their internal nodes
+(214 of them in the reference DAC's string and tree), and their loads take 82% of the time. So the
+cost per switching nanosecond stays at about 1.8 CPU-seconds, and the sign-off was cut by what it
+simulates:
+
+- The fault runs' 2 GHz bench clock, which brings the sequencer to its target before the handover
+  at 100 ns, was a pulse source that kept running to the end of the run: a breakpoint every
+  0.125 ns that held the step near 20 ps through the idle microsecond, whatever the 1 ns cap. It
+  now stops after its 200 pulses. The clock-loss run at tt fell from 1821 to 802 CPU-seconds
+  (peak +2.13% against +2.15%, restart at code 0 in both); the VDDC-loss run from 2233 to 1343
+  (the same figures: peak +2.95%, 10.4 uA from VIN, 18 nA in the windings); the VIN-late run, which
+  had not ended within 40 minutes, ended in 1185 (restart at code 0, 576 ns after VIN); the 300 ns
+  and 3 ns dips stop at the low-side hold device as before, at 836 and 326 ns, after 1280 and
+  788. The benches have 45 and 30 minutes, twice the longest run.
+- The start-up runs stop at 10 minutes: the runs at tt and ss_cold stopped with 'timestep too
+  small' after 15 and 18.5, the others ran into their 40-minute limit, and a whole 2.2 us run
+  would need about 60.
+- The start table (make settled) was written again from the present design, the first time on the
+  extracted stage: its COMP levels had moved by +11, +45, +15 and -20 mV at tt, ss_cold, ss_hot and
+  ff_hot since it was last written. It is now read at 3.3 V at every corner, where the efficiency
+  rows are judged: between 3.0 and 3.6 V the settled COMP moves by -0.15 V/V at ss_hot and
+  -0.094 V/V at ff_hot, which the old start left out, and the decks now move the start by
+  -0.12 V/V. make settled's bench had the default 30-minute limit, which stopped three of its four
+  1 us runs; it now has 60.
+- Every closed-loop deck told ss_hot from ss_cold by the temperature of a bench resistor, read in
+  the control block before any analysis, when ngspice still gives -273.15 C. So every ss_hot run
+  has started from the ss_cold entry of the table, and two ss_hot settle runs from different ss_hot
+  entries gave the same log to the last digit. The decks now read the .temp card's value ($temp).
+- The converter deck reads its ten cycles after 100 ns of settling at tt and ff_hot and after
+  200 ns at the slow corners, instead of 198 ns everywhere. From the new table, tt settles by
+  100 ns at 3.3 V (drift -0.29 mV, cycle means within 2.7 mV, 65.06%) and so does ff_hot (0.83 mV,
+  1.1 mV, 64.45%). After 100 ns the slow corners do not settle even from their settled entries:
+  ss_cold moved by -2.56 mV with its means spread over 4.6 mV, ss_hot by -1.74 mV over 3.4 mV.
+  After 200 ns they read -0.42 mV over 0.69 mV (64.33%) and 0.06 mV over 0.29 mV (62.43%). tt at
+  3.0 V moved by -1.6 mV after 100 ns with its means spread over 5.8 mV, and ff_hot at 3.6 V swung
+  by 43 mV, as it does after 198 ns.
+
 The real-number model
 ---------------------
 
@@ -756,20 +821,20 @@ Three changes to the model were tried against model_stability, each run over cod
 at 150 and 75 mA at tt with the tt parameters (a trial copy of the model, not kept):
 
 1. A 38 mV step down of COMP at each phase's clock edge, the comparator still ideal with its fixed
-   delay: the least margin fell from 35.7 to 8.4 degrees (code 60, 75 mA) and |T| at 6 MHz
+   delay: the least margin fell from 35.7 to 8.4 degrees (code 60, 75 mA) and ``|T|`` at 6 MHz
    (code 60, 150 mA) rose from 2.88 to 3.99, away from the transistors' 1.61. An ideal comparator
    has decided before the kick, and a crossing after it rides COMP's recovery, whose rising slope
    takes from the ramp's and raises the gain.
 2. A comparator that trips when the integral of its overdrive since the crossing reaches that of
    a clean ramp over its measured delay, without the kick: the least margin rose to 39.0 degrees
-   (code 60, 75 mA), and |T| was 2.82, 1.46, 0.84 and 0.43 at the four tones, no nearer the
+   (code 60, 75 mA), and ``|T|`` was 2.82, 1.46, 0.84 and 0.43 at the four tones, no nearer the
    transistors.
-3. The integrating comparator with the 38 mV kick: the least margin fell to 26.5 degrees and |T|
+3. The integrating comparator with the 38 mV kick: the least margin fell to 26.5 degrees and ``|T|``
    at 6 MHz rose to 3.24. In the model the clock edges fall exactly at 0 and 5 ns, so its
    crossings at code 60 straddle the kick instead of leading it by 0.2 ns as on transistors.
 
 A run with the modulator's gain set to the loop's 0.92 per volt (not a block figure, read from one
-closed loop) gave |T| of 1.66, 0.85, 0.49 and 0.25 at the four tones against 1.61, 0.90, 0.47 and
+closed loop) gave ``|T|`` of 1.66, 0.85, 0.49 and 0.25 at the four tones against 1.61, 0.90, 0.47 and
 0.18 on transistors, and margins of 72 to 83 degrees over the codes and loads, above the
 transistors' 57.6, because the model lacks 7 to 34 degrees of the lag that the transistors'
 amplifier and modulator terms show at 6 to 24 MHz.

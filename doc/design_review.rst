@@ -192,8 +192,8 @@ Review of the drawn stage
 -------------------------
 
 The drawn and extracted stage with the recompensated loop was run again from a clean clone, and
-its modulator was run alone. None of R24, R25, R27 or R29 is fixed in the design yet. Each stands
-in ``signoff/pending`` with its figures.
+its modulator was run alone. None of R24, R25 or R27 is fixed in the design yet, and R29 only in part.
+Each stands in ``signoff/pending`` with its figures.
 
 .. list-table::
    :header-rows: 1
@@ -252,19 +252,24 @@ in ``signoff/pending`` with its figures.
      - The start table was copied by hand from schematic-stage runs, and the tones start before
        the loop-gain window.
      - moderate
-     - Not built yet. The settle bench now runs the extracted stage, but the table was not written
-       again.
-     - ``settled_table`` in ``signoff/pending``; the drift rows.
+     - make settled writes the table from 1 us runs on the extracted stage at 3.3 V at every
+       corner, and refuses a run that still drifts. The tones still start 50 ns before their
+       window.
+     - ``benches/settled.inc``; ``settled_start`` in ``signoff/pending``; the drift rows.
    * - R30
      - The sign-off outgrew its machine: 1007 CPU-minutes in the finished runs, and five runs
        voided by their limits.
      - serious
-     - The fault runs' step is capped at 1 ns instead of 20 ps, so the clock-loss run costs
-       about 15 CPU-minutes where its idle microsecond used to dominate; the start-up runs stop at
-       40 minutes once they can no longer finish; the loop-gain bench has 60 minutes, twice its
-       loaded time. A converter run costs 4.6 CPU-minutes at tt unloaded, the same on the
-       schematic stage, because the time goes to the controller's device evaluations, not the
-       extraction's capacitors.
+     - The fault runs' step is capped at 1 ns, and their 2 GHz bench clock stops after the
+       handover, where it used to set a breakpoint every 0.125 ns to the end of the run: the
+       clock-loss run costs 13.4 CPU-minutes on the CI machine instead of 30, the VDDC-loss run 22
+       instead of 37, and the VIN-late run ends in 20 where it did not within 40. The start-up
+       runs stop at 10 minutes, because a whole run would need about 60. The converter deck reads its ten
+       cycles after 100 ns at tt and ff_hot and 200 ns at the slow corners, from a start table
+       written again on the extracted stage at 3.3 V, which the ss_hot runs now use (they used the
+       ss_cold entry). The
+       cost per switching nanosecond (about 1.8 CPU-seconds on the CI machine) is set by the
+       controller's device evaluations, and no solver setting moved it by more than 10%.
      - CI's run-time table and wall time.
 
 Cases of the second review

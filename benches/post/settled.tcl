@@ -35,8 +35,8 @@ proc settled::table {runs} {
     variable drift_limit_mv
     set lines {
         "* Settled states for the closed-loop starts"
-        "* Written by benches/post/settled.tcl (make settled) from 1 us runs of benches/settle.sp at code 60"
-        "* and 150 mA; rerun it whenever a cell changes. Do not edit by hand."
+        "* Written by benches/post/settled.tcl (make settled) from 1 us runs of benches/settle.sp at code 60,"
+        "* 150 mA and the input that make settled gives; rerun it whenever a cell changes. Do not edit by hand."
     }
     foreach corner $corners {
         if {![dict exists $runs $corner]} {
