@@ -714,6 +714,13 @@ simulates:
   After 200 ns they read -0.42 mV over 0.69 mV (64.33%) and 0.06 mV over 0.29 mV (62.43%). tt at
   3.0 V moved by -1.6 mV after 100 ns with its means spread over 5.8 mV, and ff_hot at 3.6 V swung
   by 43 mV, as it does after 198 ns.
+- In the sign-off run of 5cd09f0 the four points at 3.3 V settled (drift -0.29, -0.33, +0.10 and
+  +0.83 mV at tt, ss_cold, ss_hot and ff_hot; 65.06, 64.29, 62.42 and 64.45%, without the power path), but of the ripple
+  points only ss_hot at code 60 and 3.6 V gave a figure (14.0 mV): the 3.0 V points, started from
+  the 3.3 V table through its VIN slopes, had not settled, the 3.6 V points oscillate or swing as
+  before, and ss_cold at code 60 and 3.6 V stopped with 'timestep too small' at the PH1 node
+  5.8 ns after its start. The 50 converter runs of the specification's rows took 360
+  CPU-minutes (5.4 to 10.4 each) against about 470 from 198 ns.
 
 The real-number model
 ---------------------

@@ -71,6 +71,17 @@ the power stage configuration 3 minutes: about 530 CPU-minutes in all. The figur
 below, and of the datasheet's row table, were read again on that run unless their run says
 otherwise.
 
+The machine that CI runs on now is about 1.9 times slower per thread, and a whole sign-off of the
+trees after f31e816 ran past CI's 120 minutes there. Commit 5cd09f0 cuts what the runs simulate
+(doc/design_notes.rst, "The sign-off on the CI machine"): the fault runs' bench clock stops after
+the handover, the converter deck settles for 100 ns at tt and ff_hot and 200 ns at the slow
+corners from a start table written again at 3.3 V, and the start-up runs stop at 10 minutes. In
+its whole CI run on a clean clone the 50 converter runs of the specification's rows took 360
+CPU-minutes, against about 470 before, and the efficiency read 65.06, 64.29, 62.42 and 64.45% at
+tt, ss_cold, ss_hot and ff_hot (extracted, without the drawn power path's resistance, which
+signoff/pending lists as power_path). That run had not ended when this text was written, so no wall
+time or verdict is claimed for it.
+
 Each figure below names its run. "extracted" means the closed loop or the stage ran on Magic's
 extraction of the drawn stage (capacitance only, fingers merged by layout/merge_fingers.tcl);
 "schematic" means the stage ran from cells/power_stage.spice. "signoff sim" runs were made in this
