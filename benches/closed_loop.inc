@@ -46,7 +46,9 @@ vp_vref p_vref 0 0.64
 .param ramp0 = {0.30 + 0.15 * vin * 0.35}
 .param fm0 = {table_fm + 0.075 * (vin - table_vin)}
 .param integrator0 = {table_integrator + 0.1 * (vin - table_vin)}
-.ic v(vout)={vout0} v(sense)={vout0} v(sw1)={vsw0} v(sw2)={vsw0}
+* The sense node follows the output through the bench's 0 V source or tones, so it takes no .ic
+* of its own: the KLU solver cannot add the matrix entry that an .ic on it would need.
+.ic v(vout)={vout0} v(sw1)={vsw0} v(sw2)={vsw0}
 .ic v(xdut.comp)={comp0} v(xdut.xea.out)={comp0} v(xdut.xea.n1)={comp0} v(xdut.xea.y)={table_y}
 .ic v(xdut.xea.fb)={vout0 / 2} v(xdut.xea.n3)={vout0}
 .ic v(xdut.xramp.ao)={integrator0} v(xdut.xramp.aop)={integrator0} v(xdut.xramp.gc)={vdd} v(xdut.xramp.miss_c)=0

@@ -667,8 +667,8 @@ nothing that changes the cost per switching nanosecond by more than about 10%:
 change, 40 ns from the table                  result
 ============================================  ================================================
 as built                                      2719 time points, 9610 iterations, 75 s alone
-KLU solver                                    stops: it cannot build the matrix entries that
-                                              the .ic lines need
+KLU solver                                    stops: it cannot build the matrix entry that
+                                              the .ic on the sense node needs (see below)
 largest step 100 ps instead of 20 ps          2190 time points; 9% less time over 300 ns
 trapezoidal rule                              2229 time points, about 10% less time
 trtol 10, chgtol 1e-13 or vntol 1e-5          within 10% either way, and with abstol 1e-10
@@ -721,6 +721,21 @@ simulates:
   before, and ss_cold at code 60 and 3.6 V stopped with 'timestep too small' at the PH1 node
   5.8 ns after its start. The 50 converter runs of the specification's rows took 360
   CPU-minutes (5.4 to 10.4 each) against about 470 from 198 ns.
+- The KLU stop came from one .ic alone, the one on the sense node: that node hangs on the bench's
+  0 V source (or the loop-gain tones) and the amplifier's gate, so its matrix has no diagonal entry
+  for the .ic to use, and KLU cannot add one after the matrix is built. The sense node follows the
+  output through that source anyway, so its .ic was redundant and is gone. With it gone, KLU runs
+  every bench of the sign-off; over 40 ns from the table at tt it took 61.7 s against 82.4 s with
+  the default solver (this machine, one thread, the same 2364 time points), and the whole converter
+  run at tt, code 60, 150 mA and 3.3 V took 5.36 CPU-minutes against 7.5 in the sign-off of 5cd09f0,
+  with the same figures to four digits (65.0619% in both, drift -0.286 mV against -0.2856 mV, cycle
+  means over 2.725 mV in both, ripple 11.829 mV against 11.8285 mV). KLU is now the solver of every
+  bench of the sign-off and of make settled; the power stage's own configuration keeps the default.
+- The loop-gain run cannot drop its run without tones: taking each side's least-squares line
+  through the window in place of the quiet run, on the five loop-gain runs of the 5cd09f0
+  sign-off, moved |T| at 6 MHz from 3.53 to 1.88 at tt and code 45 and from 0.61 to 0.95 at
+  ss_cold, and the margin at tt and code 45 from 9.9 to 32.3 degrees. What the quiet run takes off
+  is not a line: the start's settling and the loop's own swing near 22 MHz lie under the tones.
 
 The real-number model
 ---------------------
