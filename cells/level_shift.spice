@@ -92,6 +92,11 @@ xga gan BIAS_EN GND GND sg13_hv_nmos w=4u l=0.6u ng=2
 xgb gbn biasb GND GND sg13_hv_nmos w=4u l=0.6u ng=2
 xgap gan gbn VIN VIN sg13_hv_pmos w=0.5u l=1u ng=1
 xgbp gbn gan VIN VIN sg13_hv_pmos w=0.5u l=1u ng=1
+* The pair holds no level of its own once VDDC has gone: with BIAS_EN and biasb both at 0 V, gan
+* would float low and keep the divider on (10.4 uA from 3.6 V at tt). This long PMOS pulls gan to
+* VIN then, about 1.2 uA (1.1 to 1.4 uA over the corners) that xga sinks while enabled; without
+* VDDC the current from VIN falls to 0.3 to 1.3 nA here.
+xgpu gan GND VIN VIN sg13_hv_pmos w=0.3u l=30u ng=1
 
 * VIN divider, 20 units of 15.7 kohm
 * VFF is the tap at 3/20 (0.15 x VIN, 40 kohm Thevenin) and the undervoltage sense the tap at 4/20.

@@ -529,7 +529,7 @@ that moves by 13 to 55 mV before the step, because the 75 mA state oscillates. T
 below ground 347 to 474 ps per edge on the extracted stage against 205 ps on the schematic in the
 open-loop bench, because the extracted gate nodes carry their wiring capacitance. With VDDC gone
 at 3.6 V no switch conducts (21 nA in the windings), but 10.4 uA still flows from VIN, against a
-3 uA project row, which is not found yet. VIN arriving 2 us late, the dips and the clock stop all
+3 uA project row (found and fixed later: see "The BIAS_EN shifter held the divider on"). VIN arriving 2 us late, the dips and the clock stop all
 restart the drivers at code 0, with output peaks of +1.9 to +2.9%, but both dip runs then stop with
 "timestep too small" at the stage's low-side hold device, as the start-up runs at tt and ss_cold
 do. The power stage's own configuration passes DRC, LVS, extraction and its planted fault, but its
@@ -736,6 +736,26 @@ simulates:
   sign-off, moved |T| at 6 MHz from 3.53 to 1.88 at tt and code 45 and from 0.61 to 0.95 at
   ss_cold, and the margin at tt and code 45 from 9.9 to 32.3 degrees. What the quiet run takes off
   is not a line: the start's settling and the loop's own swing near 22 MHz lie under the tones.
+
+The BIAS_EN shifter held the divider on
+--------------------------------------
+
+With VDDC gone at 3.6 V, 10.4 uA still flowed from VIN (supply_faults, fault 1, tt). The level
+shifter of BIAS_EN is a pair of hv NMOS pull-downs under two cross-coupled hv PMOS. Once VDDC falls,
+BIAS_EN and its inverse both sit at 0 V, neither NMOS conducts, and the output that held the
+divider switch on floats where it was, so the 20 units of 15.7 kohm stay across VIN (3.6 V over
+314 kohm is 11.5 uA). A bench of the level shifter alone with VDDC ramped to 0 in 1 us and BIAS_EN
+following it gave 10.41 uA as built at tt, 15.8 uA at ff_hot and 7.2 uA at ss_cold.
+
+A long hv PMOS (0.3 um by 30 um, gate at ground) now pulls that output to VIN whenever neither
+NMOS holds it. In the same bench the current from VIN without VDDC fell to 0.46 nA at tt, 1.3 nA
+at ff_hot and 0.34 nA at ss_cold, at a cost of 1.2 uA (1.1 to 1.4 uA over the corners) from VIN
+while the converter is enabled, which the enabled NMOS sinks with its output at 1.8 mV. A shorter
+PMOS (10 um) cost 3.6 uA. The VDDC-loss run at tt on the extracted stage then read 0.151 uA from
+VIN (limit 3 uA), 0.31 uA in the windings, and an output peak of +2.45% against +2.95% before:
+the divider now lets VFF fall as VDDC goes, which shortens the ramps. The level-shifter bench at
+ss_hot and the shutdown bench at tt read as before (shifter delays 1.076 and 1.064 ns, 0.85 nA
+from VIN in shutdown).
 
 The real-number model
 ---------------------

@@ -246,8 +246,10 @@ Each stands in ``signoff/pending`` with its figures.
    * - R28
      - With VDDC gone, 10.4 uA still flows from VIN, because the BIAS_EN shifter latches.
      - moderate
-     - Not built yet.
-     - ``supply_faults``, ``vddc_lost_input_current`` in ``signoff/pending``.
+     - A long PMOS pulls the shifter's output to VIN once neither input holds it, so the divider
+       switch opens without VDDC: 0.151 uA from VIN in the VDDC-loss run at tt (limit 3 uA),
+       1.2 uA more from VIN while enabled.
+     - ``supply_faults`` (fault 1), row ``vddc_lost_input_current``.
    * - R29
      - The start table was copied by hand from schematic-stage runs, and the tones start before
        the loop-gain window.
