@@ -72,15 +72,18 @@ below, and of the datasheet's row table, were read again on that run unless thei
 otherwise.
 
 The machine that CI runs on now is about 1.9 times slower per thread, and a whole sign-off of the
-trees after f31e816 ran past CI's 120 minutes there. Commit 5cd09f0 cuts what the runs simulate
+trees after f31e816 ran past CI's 120 minutes there. Commit 5cd09f0 cut what the runs simulate
 (doc/design_notes.rst, "The sign-off on the CI machine"): the fault runs' bench clock stops after
 the handover, the converter deck settles for 100 ns at tt and ff_hot and 200 ns at the slow
-corners from a start table written again at 3.3 V, and the start-up runs stop at 10 minutes. In
-its whole CI run on a clean clone the 50 converter runs of the specification's rows took 360
-CPU-minutes, against about 470 before, and the efficiency read 65.06, 64.29, 62.42 and 64.45% at
-tt, ss_cold, ss_hot and ff_hot (extracted, without the drawn power path's resistance, which
-signoff/pending lists as power_path). That run had not ended when this text was written, so no wall
-time or verdict is claimed for it.
+corners from a start table written again at 3.3 V, and the start-up runs stop at 10 minutes. Its
+whole CI run on a clean clone took 7340 s and ended SIGNOFF FAIL, on one row that was met
+(vddc_lost_phase_current, 0.00031 mA, which signoff read as a misprinted unit until d229511 named
+the figure as printed) and on pending rows; its 50 converter runs took 360 CPU-minutes, against
+about 470 before, and the efficiency read 65.06, 64.29, 62.42 and 64.45% at tt, ss_cold, ss_hot
+and ff_hot (extracted, without the drawn power path's resistance, which signoff/pending lists as
+power_path). Commit 1ae9632 then solves every bench with KLU, which had stopped on one redundant
+.ic: the converter run at tt took 5.36 CPU-minutes against 7.5, with the same figures to four
+digits, and the project's longest runs now start first among its rows.
 
 Each figure below names its run. "extracted" means the closed loop or the stage ran on Magic's
 extraction of the drawn stage (capacitance only, fingers merged by layout/merge_fingers.tcl);
@@ -97,6 +100,7 @@ tree with the command shown.
 | power stage alone, 3.3 V, 150 mA, duty for 1.2 V | 65.10% at tt, 62.04% at ss_hot, 64.75% at ff_hot (limit 60%), extracted | `signoff run signoff/power_stage.toml` |
 | peak stress, 3.6 V, code 60, 150 mA | VIN to switch node 4.69 V at tt and 4.64 V at ff_hot, high-side gate to drain 4.61 and 4.57 V, both gates 3.63 V to source, against the hv devices' 3.3 V rating, extracted | `make stress` |
 | low side below ground per edge | 355 ps at tt in the closed loop, against 100 ps, extracted | converter run above |
+| VDDC lost while regulating at 3.6 V, tt | 0.151 uA from VIN over the last 100 ns (limit 3 uA), 0.31 uA in the windings, output peak +2.45% (limit 3%), extracted | `signoff sim signoff/norphase.toml supply_faults --corner tt --at fault=1 --at vin=3.6` |
 | clock stopped for 1 us at 3.6 V, tt | restart at code 0, output peak +2.15% (limit 3%), extracted | `signoff sim ... clock_loss --corner tt` |
 | model against transistors, 3.3 V, 1.2 V, 150 mA, tt | 63.9% in the model against 64.8% on the transistors, 0.82 points apart (limit 3), model | `signoff sim signoff/norphase.toml model --corner tt` |
 | least model phase margin, codes 45 to 60, 150 and 75 mA | 35.7 degrees at tt, 34.3 at ff_hot, 46.1 at ss_cold, 52.6 at ss_hot (limit 45 degrees), unmet, model | model runs above, each corner |
