@@ -13,7 +13,16 @@ xcmp2 VDDC GND BIAS_EN ib_cmp2 ramp2 comp set2 pwm2 pwm_comparator
 
 * VIN domain
 xls VIN VDDC GND VREF BIAS_EN DRV_EN clk_ok pwm1 pwm2 ph1 ph2 enh vff POWER_OK run level_shift
-xps VIN GND ph1 ph2 enh SW1 SW2 power_stage
+xps vin_stage gnd_stage ph1 ph2 enh sw1_stage sw2_stage power_stage
+
+* power path of the drawn stage
+* The extraction holds capacitance only, so the stage's metal from its pins to its switches is
+* carried here, counted by hand from layout/power_stage.tcl: pin to high-side source, low-side
+* source to pin, and the low side's drain to its node pin, which is the larger of the two drains.
+rpvin VIN vin_stage 0.063
+rpgnd gnd_stage GND 0.087
+rpsw1 sw1_stage SW1 0.092
+rpsw2 sw2_stage SW2 0.092
 
 * wire loads between the blocks
 cwcomp comp GND 40f

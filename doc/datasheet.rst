@@ -72,8 +72,8 @@ Each figure names its source. "extracted" is a closed-loop or stage run on Magic
 the drawn stage (capacitance only), "schematic" a run on the cells' netlists, and "model" the
 real-number model with its parameters from block runs at the same corner. A converter or
 load-step run whose window moves (drift over 2 mV, load error over 1%, or 10 ns output means
-spanning more than 4 mV) gives no figure, and its rows stand unmet. Every efficiency figure leaves
-out the stage's drawn rail metal (see Power path below). The figures of the table below were read
+spanning more than 4 mV) gives no figure, and its rows stand unmet. The converter's efficiency
+figures at 150 mA count the stage's power path (see Power path below); the others do not. The figures of the table below were read
 on the whole CI run (``.ci/run``) of an earlier tree, f31e816, on a clean clone, whose cells and
 decks stand unchanged in commit 0dfe186 of this history, except the 100 mA efficiency
 (``make sweep``), the stress (``make stress``) and the start-up plot (``make plots``).
@@ -81,11 +81,12 @@ decks stand unchanged in commit 0dfe186 of this history, except the 100 mA effic
 =================================================  ===========================================  =========
 figure                                             value                                        source
 =================================================  ===========================================  =========
-efficiency, 3.3 V to 1.2 V at 150 mA               64.8% at tt, 62.6 to 64.7% over the corners  extracted
-                                                   (limit 60%)
+efficiency, 3.3 V to 1.2 V at 150 mA               64.9% at tt, 62.4 to 64.9% over the corners  extracted
+                                                   (limit 60%), power path counted, single
+                                                   converter runs of the present tree
 efficiency, 3.3 V to 1.2 V at 100 mA, tt           58.9%                                        extracted
-power stage alone, 3.3 V, 150 mA                   65.1% at tt, 62.0% at ss_hot, 64.8% at       extracted
-                                                   ff_hot (limit 60%)
+power stage alone, 3.3 V, 150 mA                   65.4% at tt, 62.3% at ss_hot, 65.1% at       extracted
+                                                   ff_hot (limit 60%), power path not counted
 model efficiency, same point, tt                   63.9%, 0.82 points from the transistors      model
 output error, code 60, 150 mA, 3.3 V               -0.31 to +0.60% over the corners             extracted
 ripple, code 60, 150 mA, 3.3 V                     8.6 to 11.6 mV over the corners              extracted
@@ -101,7 +102,7 @@ least model margin, codes 45 to 60, tt             35.7 degrees at 21.2 MHz (lim
 shutdown current from VIN, ff_hot                  0.12 uA (limit 3 uA)                         extracted
 error amplifier margin in its network              51.7 to 57.0 degrees over the corners        schematic
 sequencer slack, slow and fast, 5% derate          +0.196 ns worst (hold, fast)                 routed
-power stage area                                   60,435 um2                                   drawn
+power stage area                                   54,791 um2                                   drawn
 =================================================  ===========================================  =========
 
 The table of every sign-off row, with its worst case, its corner and the netlist it was read on,
@@ -171,12 +172,15 @@ follows the code, which reaches 60 at 1.62 us after enable; the output is within
 Power path
 ----------
 
-Extraction here is capacitance only. The drawn VIN and GND rails (Metal1 to Metal4, pins only at
-the mirror axis) and the switch-node tracks add about 1.13 ohm to the high-side path and
-1.57 ohm to the low-side path of each phase, about 31 mW at 150 mA. Counted, they would take
-the efficiency at 150 mA to about 58% at tt and 56.5% at ss_hot, under the specification's
-60%. The switch-node track carries 3.75 times the current density that the standard-cell tech LEF
-allows on Metal3.
+VIN, GND and the switch nodes run on TopMetal1 and TopMetal2 straight over the switch arrays, with
+their pins drawn on the TopMetal2 bands: VIN over the high sides, GND over the low sides and each
+switch node across the channel between them. Each of VIN, GND, SW1 and SW2 has a pin over each
+phase, and you should connect both. Extraction here is capacitance only, so the path was counted
+by hand from the drawing: 0.063 ohm from the VIN pin to a high side, 0.087 ohm from a low side to
+the GND pin, 0.054 and 0.092 ohm from the high and low side to the switch-node pin. The macro's
+netlist carries 0.063, 0.087 and 0.092 ohm as resistors beside the stage, so the converter's
+efficiency figures count them. Every power net is within the standard-cell tech LEF's DC current
+density at the phase's 75 mA average.
 
 Stress and limits
 -----------------

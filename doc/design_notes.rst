@@ -618,9 +618,46 @@ The high-side path is 1.13 ohm and the low-side path 1.57 ohm per phase, against
 ss_hot to about 56.5%, both under the specification's 60%. The switch-node track carries the
 phase's 75 mA average in 10 um of Metal3 (7.5 mA/um against the tech LEF's 2 mA/um, 3.75 times)
 and the GND rail about 48 mA in a stack rated for 28 mA (1.7 times). The count agrees with the
-review of the drawn stage. Every efficiency figure of the README and the datasheet leaves it out,
-and it stands in signoff/pending as power_path until the stage is redrawn with its rails on
-TopMetal1 and TopMetal2 beside the arrays.
+review of the drawn stage. The efficiency figures of that drawing left it out.
+
+The stage is now drawn with its power path on the top metals (``layout/power_stage.tcl``). Each
+switch is picked from the netlist as the largest device from its node to its rail and placed at
+the outer end of its row. Via1 to Via4 are stacked on every contact column up to two Metal5 bands
+per subrow, TopMetal1 stripes (4 um on a 6 um pitch) cross the bands with the two nets in turn,
+and TopMetal2 carries a VIN band over the high side, a GND band over the low side and a switch-node
+band across the channel between them, with the pins drawn on the bands. The switch-node band has a
+5.2 um slot along the channel, because TopMetal2 wider than 30 um needs a slit (Slt.c). The driver
+rails are strapped to TopMetal2 along the whole row. The old 10 um Metal3 switch-node track now
+feeds three gates only and is drawn at 0.5 um. The stage is 54,791 um2 (60,435 before), DRC and
+LVS clean, and the floating-gate fault still fails LVS. VIN, GND, SW1 and SW2 each appear twice in
+the top cell, once over each phase.
+
+The count, per phase, uses Metal4 and Metal5 at 0.088 ohm per square, TopMetal1 0.018 and
+TopMetal2 0.011, 9 ohm per cut of Via1 to Via4, 2.2 ohm per TopVia1 and 1.1 ohm per TopVia2. The
+cuts were counted on the written GDS with a KLayout script (12 cuts of each of Via1 to Via3 per
+column and subrow, 5 Via4 cuts per column and band). A band fed from stripes on both sides takes
+a third of each piece, and each TopMetal2 band is taken as fed at its far end.
+
+=====================================  ===========================================  ===========
+Path, per phase                        Largest terms                                Resistance
+=====================================  ===========================================  ===========
+VIN pin to high-side source            TopMetal2 band 0.021, Via1 to Via3 0.009      0.063 ohm
+low-side source to GND pin             Via1 to Via3 0.016, TopVia2 0.016            0.087 ohm
+high-side drain to SW pin              TopMetal2 band 0.015, Via1 to Via3 0.009      0.054 ohm
+low-side drain to SW pin               TopMetal2 band 0.027, Via1 to Via3 0.016      0.092 ohm
+=====================================  ===========================================  ===========
+
+Every path is within 0.1 ohm. The macro's netlist (``cells/norphase.spice``) carries them as
+lumped resistors beside the stage: 0.063 ohm at VIN, 0.087 ohm at GND and 0.092 ohm at each switch
+node (the larger drain path), so every converter figure counts them while the controller keeps its
+own ground. The high sides never conduct together below 50% duty, so one VIN resistor is exact;
+the low sides overlap, so the shared GND resistor overstates the loss a little. At the plan's 76 mA
+rms in each switch the count is worth about 3.4 mW at 150 mA, against 31 mW before.
+
+Every power net is within the tech LEF's DC density at the phase's 75 mA average: its narrowest
+point is the end of a Metal5 band beyond the last stripe of its net, at 46% of its limit on the
+low side (162 mA) and 35% on the high side (214 mA). At the 0.25 A peak of the winding current,
+which is no DC figure, those ends would stand at 154% and 117% and the low side's TopVia1 at 112%.
 
 Where a converter run spends its time
 -------------------------------------

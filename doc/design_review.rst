@@ -209,9 +209,12 @@ Each stands in ``signoff/pending`` with its figures.
        1.57 ohm on the low-side path per phase, about 31 mW at 150 mA, with the switch-node track
        at 3.75 times the Metal3 current density.
      - serious
-     - Not built yet. The count is in the design notes (The power path of the drawn stage), and
-       the redraw with TopMetal1 and TopMetal2 rails beside the arrays is still to come.
-     - ``power_path`` in ``signoff/pending``; the count in ``doc/design_notes.rst``.
+     - The stage is redrawn with VIN, GND and the switch nodes on TopMetal1 and TopMetal2 over
+       the arrays: 0.063, 0.087, 0.054 and 0.092 ohm per phase by the hand count, carried as
+       resistors beside the stage in ``cells/norphase.spice``, every power net within the DC
+       density at 75 mA.
+     - ``signoff run signoff/power_stage.toml`` (DRC, LVS, stage_efficiency); every converter
+       efficiency row; the count in ``doc/design_notes.rst``.
    * - R25
      - The loop's spread was put on the ZVS timing, but the modulator alone gives 1.68, 1.87 and
        1.43 of duty per volt at tt, ss_hot and ff_hot against 2.02, 2.22 and 1.85 ideal, and the

@@ -22,6 +22,16 @@ set gnd_width 4.0
 set axis_margin 3.0
 set max_subrows 4
 
+# Set the switch floorplan in um
+# Metal5 bands per subrow, TopMetal1 stripes across them, TopMetal2 bands over the arrays
+set switch_left 1.0
+set band_split 0.15
+set band_inset 0.1
+set stripe_width 4.0
+set stripe_gap 2.0
+set rail_band_gap 5.2
+set band_link 3.0
+
 # Snap a coordinate to the manufacturing grid
 proc snap {value} {
     global grid
@@ -224,7 +234,7 @@ if {[llength $phase_instances] != 2} {
 }
 set phase_name [dict get [lindex $phase_instances 0] model]
 set phase_ports [dict get $circuits $phase_name ports]
-lassign $phase_ports port_vin port_gnd
+lassign $phase_ports port_vin port_gnd port_ph port_enh port_sw
 
 # Sort devices into the PMOS row and the substrate row
 set pmos_row {}
@@ -310,15 +320,35 @@ if {[dict size $marks] > 0} {
     gds readonly false
 }
 
+# Pick the switch of a row, the largest device from the switch node to the rail
+proc find_switch {row rail} {
+    global port_sw
+    set best ""
+    set best_size 0
+    foreach element $row {
+        if {[dict get $element kind] ne "mos"} {
+            continue
+        }
+        lassign [dict get $element nodes] drain gate source
+        if {$drain eq $port_sw && $source eq $rail && [dict get $element size] > $best_size} {
+            set best [dict get $element name]
+            set best_size [dict get $element size]
+        }
+    }
+    if {$best eq ""} {
+        error "no switch from $port_sw to $rail"
+    }
+    return $best
+}
+
 # Put the switch first, then the drivers nearest it
-proc row_order {row} {
-    set largest [lindex [lsort -real -decreasing -index 1 \
-        [lmap element $row {list [dict get $element name] [dict get $element size]}]] 0 0]
+proc row_order {row switch} {
     set first {}
     set rest {}
     foreach element [lsort -integer -decreasing -command {apply {{a b} {
             expr {[dict get $a order] - [dict get $b order]}}}} $row] {
-        if {[dict get $element name] eq $largest} {
+        if {[dict get $element name] eq $switch} {
+            dict set element switch 1
             lappend first $element
         } else {
             lappend rest $element
@@ -326,8 +356,8 @@ proc row_order {row} {
     }
     return [concat $first $rest]
 }
-set pmos_row [row_order $pmos_row]
-set nmos_row [row_order $nmos_row]
+set pmos_row [row_order $pmos_row [find_switch $pmos_row $port_vin]]
+set nmos_row [row_order $nmos_row [find_switch $nmos_row $port_gnd]]
 
 # Give each device its footprint and height
 proc footprint {element} {
@@ -368,8 +398,8 @@ proc place_row {row start} {
     }
     return [list $placed $x]
 }
-lassign [place_row $pmos_row 1.0] pmos_row pmos_end
-lassign [place_row $nmos_row 1.0] nmos_row nmos_end
+lassign [place_row $pmos_row $switch_left] pmos_row pmos_end
+lassign [place_row $nmos_row $switch_left] nmos_row nmos_end
 set row_end [expr {max($pmos_end, $nmos_end)}]
 set axis_x [snap [expr {$row_end + $axis_margin}]]
 
@@ -400,6 +430,7 @@ proc mos_wires {element row} {
     set top [expr {[lindex $centers 0] + $contact}]
     set bottom [expr {[lindex $centers end] - $contact}]
     set layer [expr {$row eq "pmos" ? "m4" : "m2"}]
+    set switch [dict exists $element switch]
     set wires {}
 
     # Tie the source and drain columns
@@ -407,12 +438,20 @@ proc mos_wires {element row} {
         set x [expr {$x0 + $column * $pitch}]
         set net [expr {$column % 2 == 0 ? $drain : $source}]
         foreach y $centers {
-            if {$row eq "pmos"} {
+            if {$row eq "pmos" || $switch} {
                 paint_box {via1 via2 via3} [expr {$x - 0.15}] [expr {$y - $contact}] \
                     [expr {$x + 0.15}] [expr {$y + $contact}]
             } else {
                 paint_box via1 [expr {$x - 0.15}] [expr {$y - $contact}] \
                     [expr {$x + 0.15}] [expr {$y + $contact}]
+            }
+        }
+
+        # Keep the switch's high-current columns local, since the straps above carry them
+        if {$switch} {
+            paint_box m4 [expr {$x - $width / 2.0}] $bottom [expr {$x + $width / 2.0}] $top
+            if {$row eq "pmos" && $net eq $drain} {
+                continue
             }
         }
         lappend wires [list $net $layer [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}] \
@@ -548,8 +587,12 @@ foreach element [concat $pmos_row $nmos_row] {
     }
     lassign [dict get $element nodes] drain gate source
     set size [dict get $element size]
-    add_load $drain [expr {$size / 400.0}]
-    add_load $source [expr {$size / 400.0}]
+    if {[dict exists $element switch]} {
+        add_load $drain 0.0
+    } else {
+        add_load $drain [expr {$size / 400.0}]
+        add_load $source [expr {$size / 400.0}]
+    }
     add_load $gate [expr {$size / 2000.0}]
 }
 foreach port [lrange $phase_ports 2 end] {
@@ -628,10 +671,6 @@ foreach wire $wires {
         dict lappend reach $net $x1 $x2
     }
 }
-set port_sw [lindex $phase_ports 4]
-set port_ph [lindex $phase_ports 2]
-set port_enh [lindex $phase_ports 3]
-dict lappend reach $port_sw 0
 dict lappend reach $port_ph [expr {$axis_x - 1.5}]
 dict lappend reach $port_enh $axis_x
 
@@ -674,6 +713,143 @@ paint_box {via1 via2 via3} 0 [expr {-$gnd_width}] $via_end $gnd_high
 paint_box {m1 m2 m3 m4} $via_end $vin_low $axis_x [expr {$pmos_top + $vin_width}]
 paint_box {m1 m2 m3 m4} $via_end [expr {-$gnd_width}] $axis_x $gnd_high
 
+# Strap a switch array up to TopMetal1
+# Each subrow gets one Metal5 band for the source and one for the drain, the source band on
+# the side that faces its own rail's TopMetal2 band. The bands stop short of the contact
+# strips' ends so that Via4 keeps its end enclosure in the Metal4 columns.
+proc switch_straps {element source_up} {
+    global band_split band_inset stripe_width stripe_gap
+    set geometry [dict get $element geometry]
+    lassign [dict get $element nodes] drain gate source
+    set pitch [dict get $geometry pitch]
+    set x0 [expr {[dict get $element x] + [dict get $geometry x0]}]
+    set fingers [dict get $element fingers]
+    set contact [expr {max(0.15, [dict get $element finger_width] / 2.0 - 0.07)}]
+    set width [snap [expr {min(0.5, $pitch - 0.3)}]]
+    set left [expr {$x0 - $width / 2.0}]
+    set right [expr {$x0 + $fingers * $pitch + $width / 2.0}]
+
+    # Lay a source band and a drain band over each subrow
+    set bands {}
+    foreach y [dict get $element centers] {
+        set upper [list [expr {$y + $band_split}] [expr {$y + $contact - $band_inset}]]
+        set lower [list [expr {$y - $contact + $band_inset}] [expr {$y - $band_split}]]
+        set spans [expr {$source_up ? [list $source $upper $drain $lower] : [list $source $lower $drain $upper]}]
+        foreach {net span} $spans {
+            lassign $span y1 y2
+            paint_box m5 $left $y1 $right $y2
+            lappend bands [list $net $y1 $y2]
+            for {set column 0} {$column <= $fingers} {incr column} {
+                if {($column % 2 == 0 ? $drain : $source) ne $net} {
+                    continue
+                }
+                set x [expr {$x0 + $column * $pitch}]
+                paint_box via4 [expr {$x - $width / 2.0}] [expr {$y1 + 0.05}] \
+                    [expr {$x + $width / 2.0}] [expr {$y2 - 0.05}]
+            }
+        }
+    }
+
+    # Cross the bands with TopMetal1 stripes of alternate nets, source first
+    set stripe_pitch [expr {$stripe_width + $stripe_gap}]
+    set count [expr {int(($right - $left + $stripe_gap) / $stripe_pitch)}]
+    set start [expr {($left + $right - $count * $stripe_pitch + $stripe_gap) / 2.0}]
+    set stripes {}
+    for {set index 0} {$index < $count} {incr index} {
+        set net [expr {$index % 2 == 0 ? $source : $drain}]
+        set x1 [expr {$start + $index * $stripe_pitch}]
+        set x2 [expr {$x1 + $stripe_width}]
+        set low 1e9
+        set high -1e9
+        foreach band $bands {
+            lassign $band band_net y1 y2
+            if {$band_net ne $net} {
+                continue
+            }
+            paint_box via5 [expr {$x1 + 0.32}] $y1 [expr {$x2 - 0.32}] $y2
+            set low [expr {min($low, $y1)}]
+            set high [expr {max($high, $y2)}]
+        }
+        lappend stripes [list $net $x1 $x2 $low $high]
+    }
+    return [list $left $right $stripes]
+}
+
+# Draw the switch straps and the TopMetal2 bands over the arrays
+# VIN covers the upper half of the PMOS array and the VIN rail, GND the lower half of the
+# NMOS array and the GND rail, and the switch node everything between, across the channel.
+foreach element $pmos_row {
+    if {[dict exists $element switch]} {
+        set pmos_switch $element
+    }
+}
+foreach element $nmos_row {
+    if {[dict exists $element switch]} {
+        set nmos_switch $element
+    }
+}
+lassign [switch_straps $pmos_switch 1] pmos_left pmos_right pmos_stripes
+lassign [switch_straps $nmos_switch 0] nmos_left nmos_right nmos_stripes
+proc array_middle {element} {
+    set centers [dict get $element centers]
+    return [expr {([lindex $centers 0] + [lindex $centers end]) / 2.0}]
+}
+set vin_band [list $pmos_left [snap [expr {[array_middle $pmos_switch] + $rail_band_gap / 2}]] \
+    $pmos_right [snap [expr {$pmos_top + $vin_width}]]]
+set gnd_band [list $nmos_left [snap [expr {-$gnd_width}]] \
+    $nmos_right [snap [expr {[array_middle $nmos_switch] - $rail_band_gap / 2}]]]
+set sw_band [list [expr {min($pmos_left, $nmos_left)}] [expr {[lindex $gnd_band 3] + $rail_band_gap}] \
+    [expr {max($pmos_right, $nmos_right)}] [expr {[lindex $vin_band 1] - $rail_band_gap}]]
+set bands [dict create $port_vin $vin_band $port_gnd $gnd_band $port_sw $sw_band]
+dict for {net band} $bands {
+    paint_box m7 {*}$band
+}
+
+# Slot the switch-node band along the channel
+# TopMetal2 wider than 30 um needs a slit (Slt.c), so the band is two halves joined at its ends.
+lassign $sw_band x1 y1 x2 y2
+set slot_low [snap [expr {($y1 + $y2 - $rail_band_gap) / 2.0}]]
+set slot_high [snap [expr {$slot_low + $rail_band_gap}]]
+box values [snap [expr {$x1 + $band_link}]]um ${slot_low}um [snap [expr {$x2 - $band_link}]]um ${slot_high}um
+erase m7
+set pins [dict create $port_vin [list $vin_band] $port_gnd [list $gnd_band] \
+    $port_sw [list [list $x1 $y1 $x2 $slot_low] [list $x1 $slot_high $x2 $y2]]]
+
+# Run each stripe into its own band and drop TopVia2 where they overlap
+# The switch-node stripes reach on into the channel, up to the slot, for more TopVia2 cuts.
+set strap_count 0
+foreach stripe [concat $pmos_stripes $nmos_stripes] {
+    lassign $stripe net x1 x2 low high
+    lassign [dict get $bands $net] bx1 by1 bx2 by2
+    if {$net ne $port_sw} {
+        set low [expr {min($low, $by1)}]
+        set high [expr {max($high, $by2)}]
+    } elseif {$low > $slot_high} {
+        set low $slot_high
+    } else {
+        set high $slot_low
+    }
+    paint_box m6 $x1 $low $x2 $high
+    set y1 [expr {max($low, $by1)}]
+    set y2 [expr {min($high, $by2)}]
+    if {$y2 - $y1 < 1.9} {
+        error "stripe at x = $x1 misses its $net band"
+    }
+    paint_box via6 $x1 $y1 $x2 $y2
+    incr strap_count
+}
+puts "power_stage: $strap_count TopMetal1 stripes over the switches"
+
+# Strap the driver rails to the top metals along the whole row
+# The drivers now draw their supply from the bands over the switches, so each rail gets its own
+# Metal5, TopMetal1 and TopMetal2 up to the axis. The cuts stop short of the axis as the rails' do.
+foreach y1 [list $vin_low [expr {-$gnd_width}]] y2 [list [expr {$pmos_top + $vin_width}] $gnd_high] {
+    paint_box {m5 m6 m7} 0 $y1 $axis_x $y2
+    paint_box via4 0 [expr {$y1 + 0.05}] $via_end [expr {$y2 - 0.05}]
+    paint_box via5 0.32 [expr {$y1 + 0.32}] $via_end [expr {$y2 - 0.32}]
+    paint_box via6 0 $y1 $via_end $y2
+}
+
 # Cover the PMOS row with one n-well
 set left 1e9
 set right -1e9
@@ -712,9 +888,15 @@ foreach instance $phase_instances side {1 -1} {
         dict set map $port $net
     }
     set origin [expr {$side > 0 ? 0 : $mirror_x}]
-    lassign [dict get $tracks $port_sw] y1 y2
-    set x [expr {$origin + $side * 0.5}]
-    port_label [dict get $map $port_sw] m3 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
+
+    # Pin the power nets along their TopMetal2 bands
+    dict for {port rects} $pins {
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            port_label [dict get $map $port] m7 [expr {$origin + $side * $x1}] $y1 \
+                [expr {$origin + $side * $x2}] $y2
+        }
+    }
     lassign [dict get $tracks $port_ph] y1 y2
     set x [expr {$origin + $side * ($axis_x - 2.0)}]
     port_label [dict get $map $port_ph] m3 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
@@ -725,9 +907,6 @@ foreach port $phase_ports net [dict get [lindex $phase_instances 0] nodes] {
 }
 lassign [dict get $tracks $port_enh] y1 y2
 port_label [dict get $top_map $port_enh] m3 [expr {$axis_x - 0.5}] $y1 [expr {$axis_x + 0.5}] $y2
-port_label [dict get $top_map $port_vin] m4 $axis_x [expr {$pmos_top + 0.5}] [expr {$axis_x + 2.0}] \
-    [expr {$pmos_top + $vin_width - 0.5}]
-port_label [dict get $top_map $port_gnd] m4 $axis_x [expr {-$gnd_width + 0.5}] [expr {$axis_x + 2.0}] -0.5
 
 # Write the layout
 select top cell

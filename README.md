@@ -34,13 +34,14 @@ the bias, ramps the DAC code as a soft start and back down at power-down.
 ## Status
 
 The converter regulates with both phases interleaved at code 60, 150 mA and 3.3 V at every corner,
-on the drawn and extracted power stage: efficiency 62.6 to 64.8%, output error -0.31 to +0.60%,
-ripple 8.6 to 11.6 mV, imbalance 1.5 to 3.6%. None of these efficiency figures counts the drawn
-stage's rail and track metal, about 1.13 ohm on the high-side path and 1.57 ohm on the low-side
-path per phase, which would take them to about 58% at tt and 56.5% at ss_hot
-(doc/design_notes.rst, The power path of the drawn stage). The stage is drawn by
-layout/power_stage.tcl from the kit's Magic device generators (60,435 um2, doc/power_stage_layout.png)
-and is clean in DRC and LVS. The sequencer goes through the stock OpenROAD flow with no negative
+on the drawn and extracted power stage: efficiency 62.4 to 64.9%, output error -0.13 to +0.06%,
+ripple 7.6 to 11.3 mV, imbalance 1.3 to 3.3% (single converter runs of this tree, counting the
+power path). The stage is drawn by layout/power_stage.tcl from the kit's Magic device generators
+(54,791 um2, doc/power_stage_layout.png) with its VIN, GND and switch-node paths on TopMetal1 and
+TopMetal2 over the switch arrays, and is clean in DRC and LVS. Extraction is capacitance only, so
+the power path's metal, counted by hand at 0.054 to 0.092 ohm for each path of a phase, is carried
+as resistors beside the stage in cells/norphase.spice and counted in every converter figure
+(doc/design_notes.rst, The power path of the drawn stage). The sequencer goes through the stock OpenROAD flow with no negative
 slack and no routing violation.
 
 The loop is the principal open fault. It reads 57.6 degrees at 12 MHz at tt, but 22 degrees at
@@ -80,8 +81,7 @@ whole CI run on a clean clone took 7340 s and ended SIGNOFF FAIL, on one row tha
 (vddc_lost_phase_current, 0.00031 mA, which signoff read as a misprinted unit until d229511 named
 the figure as printed) and on pending rows; its 50 converter runs took 360 CPU-minutes, against
 about 470 before, and the efficiency read 65.06, 64.29, 62.42 and 64.45% at tt, ss_cold, ss_hot
-and ff_hot (extracted, without the drawn power path's resistance, which signoff/pending lists as
-power_path). Commit 1ae9632 then solves every bench with KLU, which had stopped on one redundant
+and ff_hot (extracted, on the earlier floorplan and without its power path's resistance). Commit 1ae9632 then solves every bench with KLU, which had stopped on one redundant
 .ic: the converter run at tt took 5.36 CPU-minutes against 7.5, with the same figures to four
 digits, and the project's longest runs now start first among its rows.
 
@@ -92,21 +92,21 @@ tree with the command shown.
 
 | figure | result | run |
 |---|---|---|
-| efficiency, code 60, 150 mA, 3.3 V | 64.8% at tt, 64.7% at ss_cold, 62.6% at ss_hot, 64.3% at ff_hot (limit 60%, stretch 72%), extracted, power path metal not counted | `signoff sim signoff/norphase.toml converter --corner C --at code=60 --at iload_ma=150 --at vin=3.3` |
+| efficiency, code 60, 150 mA, 3.3 V | 64.88% at tt, 64.20% at ss_cold, 62.37% at ss_hot, 64.24% at ff_hot (limit 60%, stretch 72%), extracted, power path counted (single runs of this tree) | `signoff sim signoff/norphase.toml converter --corner C --at code=60 --at iload_ma=150 --at vin=3.3` |
 | output error, same point | -0.31% at tt, -0.31 to +0.60% over the corners (limit 2.5%), extracted | same runs |
 | output at 75 mA, codes 45, 53, 60 | no figure: at tt and code 45 the 10 ns means span 160 mV (an oscillation of about 190 mV), at tt and code 60 they span 4.2 mV against the 4 mV check, extracted | `signoff sim ... converter --corner tt --at iload_ma=75 --at code=N` |
 | controller current, code 60, 75 mA, tt | no figure (same run as above); 709 uA at code 60 and 150 mA (limit 900 uA), extracted | same runs |
 | undershoot, 75 to 150 mA in 5 ns | no figure: the 75 mA state before the step moves by -13.5 mV at tt; 53 mV when read regardless (limit 150 mV), extracted | `signoff sim ... load_step --corner tt` |
-| power stage alone, 3.3 V, 150 mA, duty for 1.2 V | 65.10% at tt, 62.04% at ss_hot, 64.75% at ff_hot (limit 60%), extracted | `signoff run signoff/power_stage.toml` |
+| power stage alone, 3.3 V, 150 mA, duty for 1.2 V | 65.41% at tt, 62.32% at ss_hot, 65.05% at ff_hot (limit 60%), extracted, power path not counted (the stage's own bench) | `signoff run signoff/power_stage.toml` |
 | peak stress, 3.6 V, code 60, 150 mA | VIN to switch node 4.69 V at tt and 4.64 V at ff_hot, high-side gate to drain 4.61 and 4.57 V, both gates 3.63 V to source, against the hv devices' 3.3 V rating, extracted | `make stress` |
-| low side below ground per edge | 355 ps at tt in the closed loop, against 100 ps, extracted | converter run above |
+| low side below ground per edge | 333 ps at tt, 332 to 463 ps over the corners in the closed loop, against 100 ps, extracted | converter runs above |
 | VDDC lost while regulating at 3.6 V, tt | 0.151 uA from VIN over the last 100 ns (limit 3 uA), 0.31 uA in the windings, output peak +2.45% (limit 3%), extracted | `signoff sim signoff/norphase.toml supply_faults --corner tt --at fault=1 --at vin=3.6` |
 | clock stopped for 1 us at 3.6 V, tt | restart at code 0, output peak +2.15% (limit 3%), extracted | `signoff sim ... clock_loss --corner tt` |
 | model against transistors, 3.3 V, 1.2 V, 150 mA, tt | 63.9% in the model against 64.8% on the transistors, 0.82 points apart (limit 3), model | `signoff sim signoff/norphase.toml model --corner tt` |
 | least model phase margin, codes 45 to 60, 150 and 75 mA | 35.7 degrees at tt, 34.3 at ff_hot, 46.1 at ss_cold, 52.6 at ss_hot (limit 45 degrees), unmet, model | model runs above, each corner |
 | sequencer testbench around the model | 3358 checks, 0 failures; the planted soft-start fault gives 1 failure | `signoff sim signoff/norphase.toml sequencer` |
 | sequencer through OpenROAD | worst slack +0.196 ns (hold, fast corner) with a 5% derate, 0 routing and antenna violations, 284 cells on a 140 um die | `signoff sim signoff/norphase.toml sequencer_flow` |
-| power stage layout | 60,435 um2, DRC and LVS clean, the planted floating-gate fault caught by LVS | `signoff run signoff/power_stage.toml` |
+| power stage layout | 54,791 um2, DRC and LVS clean, the planted floating-gate fault caught by LVS | `signoff run signoff/power_stage.toml` |
 
 ## Use
 
