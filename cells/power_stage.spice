@@ -40,11 +40,11 @@ xng1 gp dh ng GND sg13_hv_nmos w=200u l=0.6u ng=40
 xng2 ng SW GND GND sg13_hv_nmos w=400u l=0.6u ng=80     $ hold, gated by the switch node itself
 xng3 ng hto GND GND sg13_hv_nmos w=60u l=0.6u ng=12     $ timeout path may be slow
 
-* Delay the low side turn-on past the high side turn-off and the fall
+* Arm the low side before the node falls, so that the node-gated pull-up times its turn-on
 xpl1 ld1 pl VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1
 xpl2 ld1 ENH VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1
-xnl1 ld1 pl nl1 GND sg13_hv_nmos w=4u l=0.6u ng=1
-xnl2 nl1 ENH GND GND sg13_hv_nmos w=4u l=0.6u ng=1
+xnl1 ld1 pl nl1 GND sg13_hv_nmos w=8u l=0.6u ng=2       $ e falls about 100 ps before the node
+xnl2 nl1 ENH GND GND sg13_hv_nmos w=8u l=0.6u ng=2      $ 16u armed earlier but stopped the ff_hot run
 xpl5 ld4 ld1 VIN VIN sg13_hv_pmos w=32u l=0.5u ng=8
 xnl5 ld4 ld1 GND GND sg13_hv_nmos w=16u l=0.6u ng=4
 

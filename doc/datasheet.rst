@@ -81,11 +81,11 @@ decks stand unchanged in commit 0dfe186 of this history, except the 100 mA effic
 =================================================  ===========================================  =========
 figure                                             value                                        source
 =================================================  ===========================================  =========
-efficiency, 3.3 V to 1.2 V at 150 mA               64.9% at tt, 62.4 to 64.9% over the corners  extracted
+efficiency, 3.3 V to 1.2 V at 150 mA               65.7% at tt, 63.2 to 65.7% over the corners  extracted
                                                    (limit 60%), power path counted, single
                                                    converter runs of the present tree
 efficiency, 3.3 V to 1.2 V at 100 mA, tt           58.9%                                        extracted
-power stage alone, 3.3 V, 150 mA                   65.4% at tt, 62.3% at ss_hot, 65.1% at       extracted
+power stage alone, 3.3 V, 150 mA                   66.2% at tt, 63.1% at ss_hot, 65.8% at       extracted
                                                    ff_hot (limit 60%), power path not counted
 model efficiency, same point, tt                   63.9%, 0.82 points from the transistors      model
 output error, code 60, 150 mA, 3.3 V               -0.31 to +0.60% over the corners             extracted

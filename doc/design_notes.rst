@@ -318,6 +318,25 @@ below -0.3 V for 205 ps per edge at tt, 303 ps at ss_hot and 242 ps at ff_hot (3
 reaches 64.86%, 61.83% and 64.23%, and the converter run at tt, code 45 and 3.6 V, which stopped
 at 207 ns before, now finishes. The row stays in ``signoff/pending`` with these attempts.
 
+A sixth attempt armed the low side earlier without adding a device. The low-side delay NAND (its
+two hv NMOS) went from one 4 um finger to two of 4 um, so its command falls about 100 ps before the
+node (699 ps after the phase command at tt, against 822 ps, which came after the node had started
+to fall at 800 ps), and the node-gated pull-up alone times the turn-on. The new edge bench
+(``benches/blocks/power_stage_edge.sp``) times the chain and reads the shoot-through: 0.2 nA at
+tt, 2.6 nA at ss_hot and 0.13 uA at ff_hot (schematic), so the switches never conduct together.
+What is left is the gate charge of the 1.4 mm switch, which needs about 2.3 V on its gate to carry
+the 210 mA peak with less than 0.3 V across it, from a series pull-up that gives about 45 mA. In
+the open-loop stage bench (schematic) the node is below -0.3 V for 162 ps at tt, 226 ps at ss_hot
+and 184 ps at ff_hot. In single converter runs of the present tree on the redrawn, extracted stage
+(3.3 V, code 60, 150 mA) it is 210, 213, 310 and 250 ps at tt, ss_cold, ss_hot and ff_hot, and the
+efficiency is 65.71, 65.00, 63.16 and 65.08% (64.88, 64.20, 62.37 and 64.24% before the change,
+power path counted in both). Kept. NAND devices of 16 um reached 149 ps at tt but stopped the
+ff_hot run with "timestep too small", as every stronger pull-up did at reltol=1e-3 the moment
+the switch begins to conduct in reverse with the node near -0.8 V; those decks run through at
+reltol=5e-4. A pull-up about three times stronger at that tolerance (600 and 800 um) reached
+113 ps at tt for 4.4 mW more drive, and a wider low side would need less gate voltage; either is a
+change of the solver settings or of the plan's switch budget.
+
 Loss split of the open-loop stage (3.3 V, 150 mA, schematic, ``signoff sim benches/blocks.toml
 power_stage --at losses=1``):
 

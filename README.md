@@ -34,8 +34,8 @@ the bias, ramps the DAC code as a soft start and back down at power-down.
 ## Status
 
 The converter regulates with both phases interleaved at code 60, 150 mA and 3.3 V at every corner,
-on the drawn and extracted power stage: efficiency 62.4 to 64.9%, output error -0.13 to +0.06%,
-ripple 7.6 to 11.3 mV, imbalance 1.3 to 3.3% (single converter runs of this tree, counting the
+on the drawn and extracted power stage: efficiency 63.2 to 65.7%, output error -0.01 to +0.19%,
+ripple 7.3 to 10.3 mV, imbalance 1.1 to 3.4% (single converter runs of this tree, counting the
 power path). The stage is drawn by layout/power_stage.tcl from the kit's Magic device generators
 (54,791 um2, doc/power_stage_layout.png) with its VIN, GND and switch-node paths on TopMetal1 and
 TopMetal2 over the switch arrays, and is clean in DRC and LVS. Extraction is capacitance only, so
@@ -92,14 +92,14 @@ tree with the command shown.
 
 | figure | result | run |
 |---|---|---|
-| efficiency, code 60, 150 mA, 3.3 V | 64.88% at tt, 64.20% at ss_cold, 62.37% at ss_hot, 64.24% at ff_hot (limit 60%, stretch 72%), extracted, power path counted (single runs of this tree) | `signoff sim signoff/norphase.toml converter --corner C --at code=60 --at iload_ma=150 --at vin=3.3` |
+| efficiency, code 60, 150 mA, 3.3 V | 65.71% at tt, 65.00% at ss_cold, 63.16% at ss_hot, 65.08% at ff_hot (limit 60%, stretch 72%), extracted, power path counted (single runs of this tree) | `signoff sim signoff/norphase.toml converter --corner C --at code=60 --at iload_ma=150 --at vin=3.3` |
 | output error, same point | -0.31% at tt, -0.31 to +0.60% over the corners (limit 2.5%), extracted | same runs |
 | output at 75 mA, codes 45, 53, 60 | no figure: at tt and code 45 the 10 ns means span 160 mV (an oscillation of about 190 mV), at tt and code 60 they span 4.2 mV against the 4 mV check, extracted | `signoff sim ... converter --corner tt --at iload_ma=75 --at code=N` |
 | controller current, code 60, 75 mA, tt | no figure (same run as above); 709 uA at code 60 and 150 mA (limit 900 uA), extracted | same runs |
 | undershoot, 75 to 150 mA in 5 ns | no figure: the 75 mA state before the step moves by -13.5 mV at tt; 53 mV when read regardless (limit 150 mV), extracted | `signoff sim ... load_step --corner tt` |
-| power stage alone, 3.3 V, 150 mA, duty for 1.2 V | 65.41% at tt, 62.32% at ss_hot, 65.05% at ff_hot (limit 60%), extracted, power path not counted (the stage's own bench) | `signoff run signoff/power_stage.toml` |
+| power stage alone, 3.3 V, 150 mA, duty for 1.2 V | 66.18% at tt, 63.07% at ss_hot, 65.81% at ff_hot (limit 60%), extracted, power path not counted (the stage's own bench) | `signoff run signoff/power_stage.toml` |
 | peak stress, 3.6 V, code 60, 150 mA | VIN to switch node 4.69 V at tt and 4.64 V at ff_hot, high-side gate to drain 4.61 and 4.57 V, both gates 3.63 V to source, against the hv devices' 3.3 V rating, extracted | `make stress` |
-| low side below ground per edge | 333 ps at tt, 332 to 463 ps over the corners in the closed loop, against 100 ps, extracted | converter runs above |
+| low side below ground per edge | 210 ps at tt, 210 to 310 ps over the corners in the closed loop, against 100 ps, extracted | converter runs above |
 | VDDC lost while regulating at 3.6 V, tt | 0.151 uA from VIN over the last 100 ns (limit 3 uA), 0.31 uA in the windings, output peak +2.45% (limit 3%), extracted | `signoff sim signoff/norphase.toml supply_faults --corner tt --at fault=1 --at vin=3.6` |
 | clock stopped for 1 us at 3.6 V, tt | restart at code 0, output peak +2.15% (limit 3%), extracted | `signoff sim ... clock_loss --corner tt` |
 | model against transistors, 3.3 V, 1.2 V, 150 mA, tt | 63.9% in the model against 64.8% on the transistors, 0.82 points apart (limit 3), model | `signoff sim signoff/norphase.toml model --corner tt` |
