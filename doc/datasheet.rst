@@ -199,7 +199,9 @@ gate to source, either switch              3.63 V    3.63 V
 lowest switch node                         -1.11 V   -1.06 V
 =========================================  ========  ========
 
-Each low-side node falls to about -1.1 V for about 350 ps per edge before its switch turns on,
+The table was read before the low side was armed earlier and the power path redrawn. Each low-side
+node falls to about -1.1 V for 210 to 310 ps per edge (3.3 V, single converter runs of the present
+tree) before its switch turns on,
 and the pad ring's diodes then conduct forward. The switch pins therefore need the pad ring's
 clamps to ground and to VIN (four 4 kV pairs on each pin in the bench network): without them the
 node falls to about -2.6 V. The macro's own checks do not judge device voltages.
