@@ -750,7 +750,7 @@ simulates:
   788. The benches have 45 and 30 minutes, twice the longest run.
 - The start-up runs stop at 10 minutes: the runs at tt and ss_cold stopped with 'timestep too
   small' after 15 and 18.5, the others ran into their 40-minute limit, and a whole 2.2 us run
-  would need about 60.
+  would need about 60. They now stop at 2 minutes, since a run stopped at 10 gave nothing more.
 - The start table (make settled) was written again from the present design, the first time on the
   extracted stage: its COMP levels had moved by +11, +45, +15 and -20 mV at tt, ss_cold, ss_hot and
   ff_hot since it was last written. It is now read at 3.3 V at every corner, where the efficiency

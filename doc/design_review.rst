@@ -269,7 +269,7 @@ Each stands in ``signoff/pending`` with its figures.
        handover, where it used to set a breakpoint every 0.125 ns to the end of the run: the
        clock-loss run costs 13.4 CPU-minutes on the CI machine instead of 30, the VDDC-loss run 22
        instead of 37, and the VIN-late run ends in 20 where it did not within 40. The start-up
-       runs stop at 10 minutes, because a whole run would need about 60. The converter deck reads its ten
+       runs stop at 2 minutes, because a whole run would need about 60. The converter deck reads its ten
        cycles after 100 ns at tt and ff_hot and 200 ns at the slow corners, from a start table
        written again on the extracted stage at 3.3 V, which the ss_hot runs now use (they used the
        ss_cold entry). The

@@ -76,14 +76,21 @@ The machine that CI runs on now is about 1.9 times slower per thread, and a whol
 trees after f31e816 ran past CI's 120 minutes there. Commit 5cd09f0 cut what the runs simulate
 (doc/design_notes.rst, "The sign-off on the CI machine"): the fault runs' bench clock stops after
 the handover, the converter deck settles for 100 ns at tt and ff_hot and 200 ns at the slow
-corners from a start table written again at 3.3 V, and the start-up runs stop at 10 minutes. Its
+corners from a start table written again at 3.3 V, and the start-up runs stop early (now at 2 minutes). Its
 whole CI run on a clean clone took 7340 s and ended SIGNOFF FAIL, on one row that was met
 (vddc_lost_phase_current, 0.00031 mA, which signoff read as a misprinted unit until d229511 named
 the figure as printed) and on pending rows; its 50 converter runs took 360 CPU-minutes, against
 about 470 before, and the efficiency read 65.06, 64.29, 62.42 and 64.45% at tt, ss_cold, ss_hot
 and ff_hot (extracted, on the earlier floorplan and without its power path's resistance). Commit 1ae9632 then solves every bench with KLU, which had stopped on one redundant
 .ic: the converter run at tt took 5.36 CPU-minutes against 7.5, with the same figures to four
-digits, and the project's longest runs now start first among its rows.
+digits, and the project's longest runs now start first among its rows. Under the sign-off's eight
+parallel runs the converter runs took as long as before (7.4 to 9.9 minutes), so the gain of KLU
+is lost to the shared memory there. The whole CI run of a1c01f1 (the power path redrawn, the low
+side armed earlier, the BIAS_EN shifter mended), on a clean clone with an empty HOME on 8 cores,
+took 6257 s and ended exit 0: SIGNOFF OPEN for the converter configuration (everything that failed
+is in signoff/pending), SIGNOFF PASS for the power stage, after 177 project tests had passed. Its
+bench runs took 644 CPU-minutes by CI's table. Since then the start-up runs stop at 2 minutes
+instead of 10, which CI has not run.
 
 Each figure below names its run. "extracted" means the closed loop or the stage ran on Magic's
 extraction of the drawn stage (capacitance only, fingers merged by layout/merge_fingers.tcl);
