@@ -787,6 +787,17 @@ simulates:
   with the same figures to four digits (65.0619% in both, drift -0.286 mV against -0.2856 mV, cycle
   means over 2.725 mV in both, ripple 11.829 mV against 11.8285 mV). KLU is now the solver of every
   bench of the sign-off and of make settled; the power stage's own configuration keeps the default.
+  Under the sign-off's eight parallel runs the gain did not hold: in the whole CI run of a1c01f1
+  the converter runs took 5.2 to 10.4 minutes (8.0 at tt, code 60, 150 mA, 3.3 V), as before
+  with the default solver. The machine has 8 vCPUs with 8 MiB of shared L3, so eight runs at once
+  are bound by memory, not by the solver's arithmetic. That run took 6257 s in all against 7340,
+  mostly from the row order and the shorter loop-gain runs (27.6 to 32.7 CPU-minutes against 34
+  to 39).
+- In the same run the loop-gain run at tt and code 45 (150 mA) failed its transient operating
+  point after 0.7 minutes ('timestep too small' at the initial time point, at a switch-node pad
+  diode), where the run before the power path was redrawn and the low side armed earlier read
+  10.3 degrees. The start is the closed-loop table's code-60 entry moved to code 45; the cause is
+  not found yet, and the row stays in signoff/pending.
 - The loop-gain run cannot drop its run without tones: taking each side's least-squares line
   through the window in place of the quiet run, on the five loop-gain runs of the 5cd09f0
   sign-off, moved |T| at 6 MHz from 3.53 to 1.88 at tt and code 45 and from 0.61 to 0.95 at
@@ -800,8 +811,8 @@ With VDDC gone at 3.6 V, 10.4 uA still flowed from VIN (supply_faults, fault 1, 
 shifter of BIAS_EN is a pair of hv NMOS pull-downs under two cross-coupled hv PMOS. Once VDDC falls,
 BIAS_EN and its inverse both sit at 0 V, neither NMOS conducts, and the output that held the
 divider switch on floats where it was, so the 20 units of 15.7 kohm stay across VIN (3.6 V over
-314 kohm is 11.5 uA). A bench of the level shifter alone with VDDC ramped to 0 in 1 us and BIAS_EN
-following it gave 10.41 uA as built at tt, 15.8 uA at ff_hot and 7.2 uA at ss_cold.
+314 kohm is 11.5 uA). A hand deck of the level shifter alone (not kept in the tree), with VDDC
+ramped to 0 in 1 us and BIAS_EN following it, gave 10.41 uA as built at tt, 15.8 uA at ff_hot and 7.2 uA at ss_cold.
 
 A long hv PMOS (0.3 um by 30 um, gate at ground) now pulls that output to VIN whenever neither
 NMOS holds it. In the same bench the current from VIN without VDDC fell to 0.46 nA at tt, 1.3 nA

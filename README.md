@@ -107,7 +107,7 @@ tree with the command shown.
 | power stage alone, 3.3 V, 150 mA, duty for 1.2 V | 66.18% at tt, 63.07% at ss_hot, 65.81% at ff_hot (limit 60%), extracted, power path not counted (the stage's own bench) | `signoff run signoff/power_stage.toml` |
 | peak stress, 3.6 V, code 60, 150 mA | VIN to switch node 4.69 V at tt and 4.64 V at ff_hot, high-side gate to drain 4.61 and 4.57 V, both gates 3.63 V to source, against the hv devices' 3.3 V rating, extracted | `make stress` |
 | low side below ground per edge | 210 ps at tt, 210 to 310 ps over the corners in the closed loop, against 100 ps, extracted | converter runs above |
-| VDDC lost while regulating at 3.6 V, tt | 0.151 uA from VIN over the last 100 ns (limit 3 uA), 0.31 uA in the windings, output peak +2.45% (limit 3%), extracted | `signoff sim signoff/norphase.toml supply_faults --corner tt --at fault=1 --at vin=3.6` |
+| VDDC lost while regulating at 3.6 V, tt | 0.025 uA from VIN over the last 100 ns (limit 3 uA), 0.027 uA in the windings, output peak +2.43% (limit 3%), extracted; 0.151 uA in a single run before the power path was redrawn | CI run of a1c01f1 (`supply_faults --corner tt --at fault=1 --at vin=3.6`) |
 | clock stopped for 1 us at 3.6 V, tt | restart at code 0, output peak +2.15% (limit 3%), extracted | `signoff sim ... clock_loss --corner tt` |
 | model against transistors, 3.3 V, 1.2 V, 150 mA, tt | 63.9% in the model against 64.8% on the transistors, 0.82 points apart (limit 3), model | `signoff sim signoff/norphase.toml model --corner tt` |
 | least model phase margin, codes 45 to 60, 150 and 75 mA | 35.7 degrees at tt, 34.3 at ff_hot, 46.1 at ss_cold, 52.6 at ss_hot (limit 45 degrees), unmet, model | model runs above, each corner |
