@@ -43,9 +43,10 @@ xok3p okr okx VDDC VDDC sg13_lv_pmos w=1u l=0.13u ng=1
 xok3n okr okx GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * POWER_OK hold timer, about 70 ns
-* okx empties the capacitor within a nanosecond, so even a runt of a few ns on the cause
-* restarts the whole hold. rppd is used because rhigh's spread would take the hold under
-* 40 ns at ff_hot.
+* A cause of 5 ns or more lets okx empty the capacitor through xhn and restart the whole hold,
+* so POWER_OK stays low for at least four clock cycles. A 2 ns VIN dip at the slow corners
+* can empty it only part way and give a shorter low, which the sequencer still acts on. rppd is
+* used because rhigh's spread would take the hold under 40 ns at ff_hot.
 xhr okr hold GND rppd w=0.5u l=44u b=3
 xhc hold GND cap_cmim w=26u l=26u
 xhn hold okx GND GND sg13_lv_nmos w=2u l=0.13u ng=1

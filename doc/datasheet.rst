@@ -21,9 +21,10 @@ Functions
 - A SystemVerilog sequencer that enables the bias, waits 20 clock cycles, and steps the code from 0
   to its target (two cycles a code, four for the last ten) as a soft start, and back down at
   power-down.
-- A VIN undervoltage detector, a missing-clock detector and a VDDC-present detector. Any of them
-  takes POWER_OK low for at least four clock cycles, the sequencer drops DRV_EN at once, and the
-  soft start begins again from code 0.
+- A VIN undervoltage detector, a missing-clock detector and a VDDC-present detector. A cause of
+  5 ns or more takes POWER_OK low for at least four clock cycles; a 2 ns VIN dip at the slow
+  corners can give a shorter low, which the sequencer still acts on. On any POWER_OK low the
+  sequencer drops DRV_EN at once, and the soft start begins again from code 0.
 
 Pins
 ----
@@ -37,7 +38,11 @@ GND       ground                     common ground
 SW1, SW2  out        VIN             switch nodes to the two windings; their pads and ESD clamps
                                      belong to the pad ring
 VOUT      in         0 to 1.26 V     output sense, top of the 2:1 rhigh divider
-VREF      in         0.640 V         reference for the DAC string
+VREF      in         0.640 V         reference for the DAC string, the ramps and the undervoltage
+                                     detector; draws 7.5 uA at tt, code 60, 150 mA, 3.3 V
+                                     (``make converter``, extracted). It needs a buffered,
+                                     low-impedance source, because its current through any source
+                                     resistance lowers the output in proportion.
 CLK       in         VDDC            100 MHz, 50% duty; phase 1 starts on the rising edge
 BIAS_EN   in         VDDC            from the sequencer; enables the bias and the detectors
 DRV_EN    in         VDDC            from the sequencer; low holds every switch off
@@ -48,10 +53,10 @@ POWER_OK  out        VDDC            VIN above its threshold and the clock prese
 Bench parts
 -----------
 
-The figures assume the bench network of ``benches/network.inc``: 25 nH per winding with a
-coupling of -0.66 and 0.785 ohm (Q of 20 at 100 MHz), 20 nF with 5 mohm, VIN through 0.1 ohm and
-1 nH with 10 nF at the pins, VDDC through 1 ohm with 1 nF, and four pairs of the kit's 4 kV pad
-diodes on each switch pin.
+The figures assume the bench network of ``benches/network.inc`` and ``benches/supplies.inc``: 25 nH
+per winding with a coupling of -0.66 and 0.785 ohm (Q of 20 at 100 MHz), 20 nF with 5 mohm, VIN
+through 0.1 ohm and 1 nH with 10 nF at the pins, VDDC through 1 ohm with 1 nF, VREF through 10 ohm,
+and four pairs of the kit's 4 kV pad diodes on each switch pin.
 
 Corners
 -------
@@ -167,8 +172,10 @@ enables the bias, waits 20 cycles and steps the code two cycles a code, four for
 The output jumps to 0.43 V at the first code step and holds 0.455 V until the code's target
 reaches it at code 23, because the comparator's delay sets a least duty of about 14%; it then
 follows the code, which reaches 60 at 1.62 us after enable; the output is within 1% of 1.2 V from
-1.63 us on, with a peak of 1.210 V (+0.9%). The transistor start-up runs stop at
-621 ns (``signoff/pending``, startup_time), so no transistor start-up figure stands yet.
+1.63 us on, with a peak of 1.210 V (+0.9%). On transistors the loop oscillates while the code
+passes the low codes, so during the soft start the output swings by far more than a code step until
+the code nears its target. The transistor start-up runs stop at 621 ns (``signoff/pending``,
+startup_time), so no transistor start-up figure stands yet.
 
 Power path
 ----------
@@ -209,9 +216,11 @@ node falls to about -2.6 V. The macro's own checks do not judge device voltages.
 
 The loop is not stable over the whole range. At ss the crossover falls below 6 MHz, at ff_hot the
 margin is 22 degrees, at code 45 and tt 10 degrees, and at 75 mA at the low codes, and at code 45
-with 3.6 V at every corner, the output oscillates near 22 MHz with 97 to 238 mV peak to peak. The
-PWM comparator's delay is 2.7 to 3.7 ns against its 1 ns budget, and its offset 1.03 mV
-(1 sigma) against 0.7 mV. ``signoff/pending`` lists every row not met.
+with 3.6 V at every corner, the output oscillates near 22 MHz with 97 to 238 mV peak to peak, and
+at code 45 with 150 mA at 3.3 V (tt) it oscillates too (10 ns means spanning 57.5 mV in the window
+of a converter run at tt, code 45, extracted). The PWM comparator's delay is 2.7 to 3.7 ns against
+its 1 ns budget, and its offset 1.03 mV (1 sigma) against 0.7 mV. ``signoff/pending`` lists every
+row not met.
 
 Layout
 ------

@@ -63,7 +63,9 @@ Other level shifter failures
   (a new port of level_shift), and the thresholds are 2.63 to 2.67 V falling and 2.79 to 2.82 V
   rising at every corner.
 * POWER_OK could follow a runt of the detector. A 70 ns hold timer (1 pF charged through rppd,
-  emptied within 1 ns by any cause) now holds it low for 55 to 87 ns after a 5 ns dip.
+  emptied by the cause) now holds it low for 55 to 87 ns after a 5 ns dip. A 2 ns dip empties it
+  only part way: 40.8 ns at ss_cold and 33.1 ns at ss_hot on the level_shift bench with its dip
+  cut to 2 ns (a hand edit of the bench, not kept), which the sequencer still acts on.
 
 Ramp generator corners
 ----------------------

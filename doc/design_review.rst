@@ -92,7 +92,9 @@ row says so, and the part stands in ``signoff/pending``.
        full code with COMP carried above the ramp.
      - serious
      - The sequencer catches every ``power_ok`` low asynchronously and restarts from code 0.
-       level_shift holds POWER_OK low for at least four clock cycles after any cause.
+       level_shift holds POWER_OK low for at least four clock cycles after a cause of 5 ns or
+       more; a 2 ns VIN dip at the slow corners can give a shorter low, which the sequencer still
+       catches.
      - ``sequencer`` bench (a 3 ns ``power_ok`` pulse between two edges) and the project row
        ``power_ok_hold`` on the level_shift bench (a 5 ns VIN dip to 2.5 V holds POWER_OK low for
        55 to 87 ns over the corners). The ``supply_faults`` bench is not written yet.
@@ -283,7 +285,7 @@ Cases of the second review
 Three cases from the second reading of the plan were checked against the design.
 
 1. A VIN dip shorter than a clock period resets the compensation but not the sequencer. The RTL
-   half was already there (the asynchronous capture of ``power_ok``). The analog half, POWER_OK
-   held low for four cycles, is R12.
+   half was already there (the asynchronous capture of ``power_ok``). The analog half, POWER_OK's
+   hold, is R12.
 2. Phase balance judged without mismatch is R13.
 3. The output leading the soft start is R14, already in the RTL.

@@ -46,8 +46,8 @@ slack and no routing violation.
 
 The loop is the principal open fault. It reads 57.6 degrees at 12 MHz at tt, but 22 degrees at
 ff_hot, 10 degrees at code 45, a crossover below 6 MHz at ss, and it oscillates near 22 MHz at
-75 mA at the low codes and at code 45 with 3.6 V. The loop-gain bench prints the loop as four
-terms; at tt (loop-gain bench at code 60, 150 mA, extracted stage) the modulator gives only 0.90
+75 mA at the low codes and at code 45 with 3.6 V, and at code 45 with 150 mA at 3.3 V (tt). The
+loop-gain bench prints the loop as four terms; at tt (loop-gain bench at code 60, 150 mA, extracted stage) the modulator gives only 0.90
 of duty per volt of COMP in the loop against 1.68 on its own bench (schematic), because each ramp's reset kicks COMP while the other phase's comparator decides
 (doc/design_notes.rst, The loop's terms, and three attempts at the model's margin). A trial that
 keeps the kick off COMP took ff_hot from 22 to 55 degrees (single loop-gain runs, extracted stage) but did not stop the light-load
