@@ -64,8 +64,8 @@ Other level shifter failures
   rising at every corner.
 * POWER_OK could follow a runt of the detector. A 70 ns hold timer (1 pF charged through rppd,
   emptied by the cause) now holds it low for 55 to 87 ns after a 5 ns dip. A 2 ns dip empties it
-  only part way: 40.8 ns at ss_cold and 33.1 ns at ss_hot on the level_shift bench with its dip
-  cut to 2 ns (a hand edit of the bench, not kept), which the sequencer still acts on.
+  only part way: 40.8 ns at ss_cold and 33.1 ns at ss_hot on the level_shift bench (schematic) with
+  its dip cut to 2 ns (a hand edit of the bench, not kept), which the sequencer still acts on.
 
 Ramp generator corners
 ----------------------
